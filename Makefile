@@ -1,0 +1,40 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/spice/%.spice)
+XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q --no_x
+
+.PHONY: netlists
+netlists: $(NETLISTS)
+
+# xschem wants its user folder even when only netlisting
+build/spice/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/spice $(HOME)/.xschem
+	$(XSCHEM) -o build/spice -N $*.spice $<
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all test check signoff main gainlaw clean
+all: netlists
+
+test: netlists
+	python3 -m pytest -q tests
+
+# the whole macro at typical, printing its conversion gain
+main: netlists
+	signoff sim signoff/tusmix.toml mixer --corner tt --samples 0
+
+signoff: netlists
+	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
+
+# gain against code with the LO on, at typical; recorded in doc/gainlaw.*
+gainlaw: netlists
+	python3 -m tusmix.gainlaw --corner tt --out doc
+
+clean:
+	rm -rf build
+
+# the README's test command: build from source, run the tests, then sign-off
+check: netlists test signoff

@@ -1,0 +1,48 @@
+calcheck: comparator decisions at codes 0 and 31 with the -32 dBm tone, REF at 35.6 mV on the pad, CAL high
+.param code=0 prf=-32 plo=0
+* REF is unterminated; its only load is the detector's first resistor of about 1 kohm,
+* so 36.0 mV open circuit puts 35.6 mV on the pad
+.param vref_source=36.0m
+.param vrf={sqrt(8*50*1e-3*10**(prf/10))} vlo={sqrt(8*50*1e-3*10**(plo/10))}
+.include spice/tusmix.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+
+* calibrating: EN and CAL high, CLK at 50 MHz
+ven en 0 {vddl}
+vcal cal 0 {vddl}
+vc4 c4 0 {vddl*floor(code/16)}
+vc3 c3 0 {vddl*(floor(code/8)-2*floor(code/16))}
+vc2 c2 0 {vddl*(floor(code/4)-2*floor(code/8))}
+vc1 c1 0 {vddl*(floor(code/2)-2*floor(code/4))}
+vc0 c0 0 {vddl*(code-2*floor(code/2))}
+
+* 50 ohm sources
+vrf rfs 0 sin(0 {vrf} 24e9)
+rrf rfs rf 50
+vlo los 0 sin(0 {vlo} 21.6e9)
+rlo los lo 50
+vclk clks 0 pulse(0 {vddl} 5n 100p 100p 9.9n 20n)
+rclk clks clk 50
+vref refs 0 sin(0 {vref_source} 2.4e9)
+rref refs ref 50
+
+x1 vdd vddl 0 rf lo if ref cal clk en c4 c3 c2 c1 c0 cmp tusmix
+rload if 0 200
+cload if 0 150f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(if) v(ref) v(x1.pdi) v(x1.pdr) v(clk) v(cmp) v(vddl) v(x1.xpdi.rb)
+foreach setting 0 31
+  alterparam code = $setting
+  reset
+  tran 2p 230n 0 2p
+  wrdata calcheck_{$setting}.txt v(if) v(ref) v(x1.pdi) v(x1.pdr) v(clk) v(cmp) v(vddl) v(x1.xpdi.rb)
+  destroy all
+end
+.endc
+.end

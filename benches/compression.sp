@@ -1,0 +1,47 @@
+compression: gain against RF power at code 16, LO 0 dBm
+.param code=16 prf=-40 plo=0
+.param vrf={sqrt(8*50*1e-3*10**(prf/10))} vlo={sqrt(8*50*1e-3*10**(plo/10))}
+.include spice/tusmix.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+
+* logic inputs, static while listening
+ven en 0 {vddl}
+vcal cal 0 0
+vc4 c4 0 {vddl*floor(code/16)}
+vc3 c3 0 {vddl*(floor(code/8)-2*floor(code/16))}
+vc2 c2 0 {vddl*(floor(code/4)-2*floor(code/8))}
+vc1 c1 0 {vddl*(floor(code/2)-2*floor(code/4))}
+vc0 c0 0 {vddl*(code-2*floor(code/2))}
+
+* 50 ohm sources
+vrf rfs 0 sin(0 {vrf} 24e9)
+rrf rfs rf 50
+vlo los 0 sin(0 {vlo} 21.6e9)
+rlo los lo 50
+vclk clks 0 pulse(0 {vddl} 5n 100p 100p 9.9n 20n)
+rclk clks clk 50
+vref refs 0 0
+rref refs ref 50
+
+x1 vdd vddl 0 rf lo if ref cal clk en c4 c3 c2 c1 c0 cmp tusmix
+
+* next stage
+rload if 0 200
+cload if 0 150f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(if)
+foreach power -40 -32 -28 -26 -24 -22 -20 -18
+  alterparam prf = $power
+  reset
+  tran 1p 12.5n 0 1p
+  wrdata compression_{$power}.txt v(if)
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,125 @@
+headroom: every HBT's VCE over power-down, EN edges, codes 0 and 31 with the LO off and on, and CAL edges
+.param vlo={sqrt(8*50*1e-3*10**(0/10))}
+.include spice/tusmix.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+
+* EN rises before the LO, falls with CAL low, rises again with CAL high and falls with CAL high
+ven en 0 pwl(0 0 10n 0 10.1n {vddl} 370n {vddl} 370.1n 0 400n 0 400.1n {vddl} 500n {vddl} 500.1n 0)
+vcal cal 0 pwl(0 0 270n 0 270.1n {vddl} 330n {vddl} 330.1n 0 390n 0 390.1n {vddl})
+
+* code 0, then 31 from 110 ns with the LO off, then 0 again from 210 ns with the LO on
+vc4 c4 0 pwl(0 0 110n 0 110.1n {vddl} 210n {vddl} 210.1n 0)
+vc3 c3 0 pwl(0 0 110n 0 110.1n {vddl} 210n {vddl} 210.1n 0)
+vc2 c2 0 pwl(0 0 110n 0 110.1n {vddl} 210n {vddl} 210.1n 0)
+vc1 c1 0 pwl(0 0 110n 0 110.1n {vddl} 210n {vddl} 210.1n 0)
+vc0 c0 0 pwl(0 0 110n 0 110.1n {vddl} 210n {vddl} 210.1n 0)
+
+* 50 ohm sources: LO from 170 ns, REF and CLK with CAL, RF off
+vrf rfs 0 0
+rrf rfs rf 50
+vlo los 0 sin(0 {vlo} 21.6e9 170n)
+rlo los lo 50
+vclk clks 0 pulse(0 {vddl} 265n 100p 100p 9.9n 20n)
+rclk clks clk 50
+vref refs 0 sin(0 36.0m 2.4e9 265n)
+rref refs ref 50
+
+x1 vdd vddl 0 rf lo if ref cal clk en c4 c3 c2 c1 c0 cmp tusmix
+rload if 0 200
+cload if 0 150f
+
+.control
+save v(x1.ifn) v(x1.pdi) v(x1.pdr) v(x1.vbbl) v(x1.vbdet) v(x1.vbrf) v(x1.xbias.d0) v(x1.xbias.d1) v(x1.xbias.d2) v(x1.xbias.d3) v(x1.xbias.d4) v(x1.xbias.ea) v(x1.xbias.eb) v(x1.xbias.ec) v(x1.xbias.ed0) v(x1.xbias.ed1) v(x1.xbias.ed2) v(x1.xbias.ed3) v(x1.xbias.ed4a) v(x1.xbias.ed4b) v(x1.xbias.edt) v(x1.xbias.ef) v(x1.xbias.em0) v(x1.xbias.em1) v(x1.xbias.nc) v(x1.xbias.nf) v(x1.xbias.nm) v(x1.xcore.c1) v(x1.xcore.e1) v(x1.xcore.eb) v(x1.xifbuf.cf) v(x1.xifbuf.ck) v(x1.xifbuf.ef) v(x1.xifbuf.es) v(x1.xifbuf.esr) v(x1.xifbuf.sb) v(x1.xpdi.ac) v(x1.xpdi.ae) v(x1.xpdi.bc) v(x1.xpdi.be) v(x1.xpdi.rc) v(x1.xpdr.ac) v(x1.xpdr.ae) v(x1.xpdr.bc) v(x1.xpdr.be) v(x1.xpdr.rc) v(x1.ifn) v(x1.xcore.e1)
+tran 3p 530n 0 3p
+
+* steady states: window name, start, end
+let vce_q1 = v(x1.xcore.c1)-v(x1.xcore.e1)
+let vce_q2 = v(x1.ifn)-v(x1.xcore.c1)
+let vif = v(x1.ifn)
+let ve_q2 = v(x1.xcore.c1)
+
+* steady states with the LO off and on, at codes 0 and 31, and with CAL high
+meas tran vif_dc_lo_off_c0 avg vif from=90n to=110n
+meas tran vif_dc_lo_off_c31 avg vif from=150n to=170n
+meas tran vif_dc_lo_on_c31 avg vif from=190n to=210n
+meas tran vif_dc_lo_on_c0 avg vif from=250n to=270n
+meas tran vif_dc_cal_c0 avg vif from=310n to=330n
+meas tran q1_vce_min_lo_on_c31 min vce_q1 from=190n to=210n
+meas tran q1_vce_min_lo_on_c0 min vce_q1 from=250n to=270n
+meas tran q2_vce_min_lo_off_c0 min vce_q2 from=90n to=110n
+meas tran q2_vce_min_lo_off_c31 min vce_q2 from=150n to=170n
+meas tran q2_vce_min_lo_on_c31 min vce_q2 from=190n to=210n
+meas tran q2_vce_min_lo_on_c0 min vce_q2 from=250n to=270n
+meas tran q2_ve_min_lo_on_c0 min ve_q2 from=250n to=270n
+meas tran q2_ve_max_lo_on_c0 max ve_q2 from=250n to=270n
+
+* highest VCE of every HBT over the whole run
+let vce = vecmax(v(x1.xcore.c1)-v(x1.xcore.e1))
+echo "hbt x1.xcore.xq1 $&vce"
+let vce = vecmax(v(x1.ifn)-v(x1.xcore.c1))
+echo "hbt x1.xcore.xq2 $&vce"
+let vce = vecmax(v(x1.ifn)-v(x1.xcore.eb))
+echo "hbt x1.xcore.xqb $&vce"
+let vce = vecmax(v(x1.xifbuf.cf)-v(x1.xifbuf.ef))
+echo "hbt x1.xifbuf.xqf $&vce"
+let vce = vecmax(v(x1.xifbuf.ck)-v(x1.xifbuf.cf))
+echo "hbt x1.xifbuf.xqk $&vce"
+let vce = vecmax(v(x1.xifbuf.sb)-v(x1.xifbuf.esr))
+echo "hbt x1.xifbuf.xqsr $&vce"
+let vce = vecmax(v(x1.xifbuf.ef)-v(x1.xifbuf.es))
+echo "hbt x1.xifbuf.xqs $&vce"
+let vce = vecmax(v(x1.vbrf)-v(x1.xbias.ea))
+echo "hbt x1.xbias.xqa $&vce"
+let vce = vecmax(v(x1.vbbl)-v(x1.xbias.eb))
+echo "hbt x1.xbias.xqb $&vce"
+let vce = vecmax(v(x1.xbias.nm)-v(x1.xbias.em0))
+echo "hbt x1.xbias.xqm0 $&vce"
+let vce = vecmax(v(x1.xbias.nm)-v(x1.xbias.em1))
+echo "hbt x1.xbias.xqm1 $&vce"
+let vce = vecmax(v(x1.xbias.d0)-v(x1.xbias.ed0))
+echo "hbt x1.xbias.xqd0 $&vce"
+let vce = vecmax(v(x1.xbias.d1)-v(x1.xbias.ed1))
+echo "hbt x1.xbias.xqd1 $&vce"
+let vce = vecmax(v(x1.xbias.d2)-v(x1.xbias.ed2))
+echo "hbt x1.xbias.xqd2 $&vce"
+let vce = vecmax(v(x1.xbias.d3)-v(x1.xbias.ed3))
+echo "hbt x1.xbias.xqd3 $&vce"
+let vce = vecmax(v(x1.xbias.d4)-v(x1.xbias.ed4a))
+echo "hbt x1.xbias.xqd4a $&vce"
+let vce = vecmax(v(x1.xbias.d4)-v(x1.xbias.ed4b))
+echo "hbt x1.xbias.xqd4b $&vce"
+let vce = vecmax(v(x1.xbias.nc)-v(x1.xbias.ec))
+echo "hbt x1.xbias.xqc $&vce"
+let vce = vecmax(v(x1.xbias.nf)-v(x1.xbias.ef))
+echo "hbt x1.xbias.xqf $&vce"
+let vce = vecmax(v(x1.vbdet)-v(x1.xbias.edt))
+echo "hbt x1.xbias.xqdt $&vce"
+let vce = vecmax(v(x1.xpdi.ac)-v(x1.xpdi.ae))
+echo "hbt x1.xpdi.xq1 $&vce"
+let vce = vecmax(v(x1.xpdi.bc)-v(x1.xpdi.be))
+echo "hbt x1.xpdi.xq2 $&vce"
+let vce = vecmax(v(x1.xpdi.rc)-v(x1.pdi))
+echo "hbt x1.xpdi.xq3 $&vce"
+let vce = vecmax(v(x1.xpdi.rc)-v(x1.pdi))
+echo "hbt x1.xpdi.xq4 $&vce"
+let vce = vecmax(v(x1.xpdi.rc)-v(x1.pdi))
+echo "hbt x1.xpdi.xq5 $&vce"
+let vce = vecmax(v(x1.xpdi.rc)-v(x1.pdi))
+echo "hbt x1.xpdi.xq6 $&vce"
+let vce = vecmax(v(x1.xpdr.ac)-v(x1.xpdr.ae))
+echo "hbt x1.xpdr.xq1 $&vce"
+let vce = vecmax(v(x1.xpdr.bc)-v(x1.xpdr.be))
+echo "hbt x1.xpdr.xq2 $&vce"
+let vce = vecmax(v(x1.xpdr.rc)-v(x1.pdr))
+echo "hbt x1.xpdr.xq3 $&vce"
+let vce = vecmax(v(x1.xpdr.rc)-v(x1.pdr))
+echo "hbt x1.xpdr.xq4 $&vce"
+let vce = vecmax(v(x1.xpdr.rc)-v(x1.pdr))
+echo "hbt x1.xpdr.xq5 $&vce"
+let vce = vecmax(v(x1.xpdr.rc)-v(x1.pdr))
+echo "hbt x1.xpdr.xq6 $&vce"
+.endc
+.end

@@ -1,0 +1,44 @@
+mixer: whole macro, RF -40 dBm at 24 GHz, LO 0 dBm at 21.6 GHz, CAL low
+.param code=16 prf=-40 plo=0
+.param vrf={sqrt(8*50*1e-3*10**(prf/10))} vlo={sqrt(8*50*1e-3*10**(plo/10))}
+.include spice/tusmix.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+
+* logic inputs, static while listening
+ven en 0 {vddl}
+vcal cal 0 0
+vc4 c4 0 {vddl*floor(code/16)}
+vc3 c3 0 {vddl*(floor(code/8)-2*floor(code/16))}
+vc2 c2 0 {vddl*(floor(code/4)-2*floor(code/8))}
+vc1 c1 0 {vddl*(floor(code/2)-2*floor(code/4))}
+vc0 c0 0 {vddl*(code-2*floor(code/2))}
+
+* 50 ohm sources
+vrf rfs 0 sin(0 {vrf} 24e9)
+rrf rfs rf 50
+vlo los 0 sin(0 {vlo} 21.6e9)
+rlo los lo 50
+vclk clks 0 pulse(0 {vddl} 5n 100p 100p 9.9n 20n)
+rclk clks clk 50
+vref refs 0 0
+rref refs ref 50
+
+x1 vdd vddl 0 rf lo if ref cal clk en c4 c3 c2 c1 c0 cmp tusmix
+
+* next stage
+rload if 0 200
+cload if 0 150f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(if) v(vdd) v(vddl) i(vdd) i(vddl) @q.x1.xcore.xq1.qnpn13g2[ic] @q.x1.xbias.xqa.qnpn13g2[ic]
+tran 1p 12.5n 0 1p
+let iq1 = @q.x1.xcore.xq1.qnpn13g2[ic]
+let iqa = @q.x1.xbias.xqa.qnpn13g2[ic]
+wrdata mixer.txt v(if) v(vdd) v(vddl) i(vdd) i(vddl) iq1 iqa
+.endc
+.end

@@ -1,0 +1,190 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix that is
+now in the schematics. Figures name the run that gave them; all of them come
+from schematic transistors (no layout exists yet).
+
+Mixer core
+----------
+
+**Gain collapsed with the LO swing limited.** With the LO at Q2's base divided
+to 0.37 V peak and VCAS at 1.25 V, the conversion gain was -0.4 dB (scratch
+mixer runs at tt, code 16). Q1 never reached saturation on the LO trough, so
+Q2 only modulated the current weakly. VCAS now sits one VBE plus 0.34 V above
+ground (1.1 V), so Q1 is pulled to the edge of saturation once a cycle and Q2
+chops its current. The input inductor went from 1.0 to 1.3 nH and RL from 590 to
+950 ohm, which brought code 16 to about 7.4 dB.
+
+**With the LO on, Q1's current swings less than the code asks for.** The plan's
+trial saw the LO raise Q1's current. Here it raises it only at the low codes and
+lowers it at the high ones: at tt the programmed 0.49 mA (code 0) becomes
+0.56 mA and the programmed 1.41 mA (code 31) becomes 0.97 mA (`make gainlaw`,
+doc/gainlaw_tt.md). Each time Q1 saturates its base current rises, and that
+current flows through the 2.2 kohm base feed. With a bleeder mirror of ratio 1
+the IF node DC fell by 0.3 V from code 0 to code 31. The bleeder was therefore
+sized from the LO-on currents: its reference resistor REB now sets a ratio near
+0.9 for a DAC that steers 0.45 mA, and the load current moves by about 4% over
+the code range.
+
+**A lower base feed killed the gain.** Cutting Q1's base feed from 2.2 kohm to
+600 ohm brought the LO-on current closer to the programmed one, but the gain fell
+from 7.6 to 4.3 dB at code 31 (330 ohm: 0.7 dB). The feed sits across the
+resonant input node. It stays at 2.2 kohm.
+
+**Q1's average current and the gain depend on the time step.** At code 31 with
+a -32 dBm tone the gain is 8.23, 8.13, 7.97, 7.56 and 7.17 dB at maximum steps of
+0.5, 0.7, 1, 2 and 3 ps, and Q1's current 1.08, 1.14 and 1.22 mA at the first
+three (scratch runs of the mixer deck with a stand-in for tusmix_pwr). Q1's base
+carries about 170 mV of LO and saturates once a cycle, so its current comes in
+short peaks that a coarse step smooths. The mixer, compression and gain-law runs
+use 1 ps, which reads the gain up to 0.3 dB low at the high codes; calcheck and
+wakeup use 2 ps and headroom 3 ps to stay within a usable CPU time, so the IF
+amplitudes that calcheck prints are lower again (about 0.4 dB at code 31).
+Gear integration did not converge faster (0.919 and 0.850 mA at 1 and 0.5 ps).
+
+**The gain law had a reversal at code 27.** The first gain-law run (tt, LO on)
+rose from 5.13 to 7.98 dB but stepped down by 0.01 dB from code 26 to 27, with
+steps of only 0.01 to 0.05 dB above code 20. Two causes added up. The follower's
+base settles with a 6 ns time constant after the LO starts, and that drift of the
+IF port's DC level leaked into the four-period DFT bin and moved single readings
+by up to 0.03 dB. And above about 1.5 mA programmed the law is nearly flat,
+because Q1's LO-on current saturates. The tone measurement now takes a straight
+line through the means of the single IF periods off before the DFT (a tone at a
+multiple of the IF has zero mean over each period, so it is untouched). The DAC
+range was moved down to 0.49 to 1.45 mA programmed, and RL raised to 1150 ohm
+with CIF at 60 fF to keep code 31 at least 1 dB above the 7 dB calibration
+target. The law now rises from 4.33 to 8.85 dB with steps from 0.41 dB at code 0
+to 0.04 dB at code 31 and no reversal (`make gainlaw`, doc/gainlaw_tt.md).
+
+IF buffer
+---------
+
+**The follower sat at 1.67 V VCE in steady state and 2.57 V after a step.**
+In the first headroom run at 2.7 V the follower's sink had its emitter at the
+level of the follower's emitter, so it saturated and the follower ran at 0.7 mA
+with its collector near VLOAD. A code step with the LO off then dropped the IF
+node by 0.6 V, the AC-coupled follower cut off for about 10 ns and its collector
+rose to VLOAD. The sink now has its own reference fed from VLOAD with only
+0.15 V of emitter drop, and a cascode QK holds the follower's collector at about
+0.78 VLOAD less one VBE. With the follower cut off its VCE stays below 1.45 V.
+
+**Feeding the sink reference from VBEF pulled VBEF from 1.42 to 1.09 V.** A
+VBE-plus-IR reference with a 6.2 kohm emitter resistor has about 6 kohm of output
+impedance, so the line can feed only base currents. The sink reference is fed
+from VLOAD instead, which the load clamp also holds low in power-down.
+
+**QK saw 1.97 V for 0.2 ns when the load header closed.** VLOAD rises in under
+a nanosecond, and QK's base divider lagged behind its collector resistor. A
+120 fF capacitor across the upper divider arm makes the divider compensated, and
+QK now peaks at 1.06 V in the same run.
+
+Comparator
+----------
+
+**Offset sigma near 1.8 mV in the first sizing.** A strong tail put the PMOS
+input pair in strong inversion, so the latch devices' mismatch reached the input
+at 0.4 to 0.9 of its own size. A weak tail (2.5/0.5 um), a 120/0.8 um input pair
+and larger latch devices bring it to 0.49 mV over 30 samples at tt. Each latch
+device's share was found by putting a small source in series with its gate.
+
+**Decisions chattered near the threshold.** The offset ramp ran with a 1 ns
+maximum step; at 200 ps the decisions change once.
+
+Detectors
+---------
+
+**One gain stage could not give both gain and LO rejection.** Miller and
+rectifier capacitance left too little bandwidth for a gain of 5 at 2.4 GHz with
+under 2% LO residue. Two lighter AC-coupled stages of about 7 each, with an
+800 ohm resistor ahead of the rectifier, give 15.2 mV/dB and 0.8% residue at tt.
+
+**The block oscillated near 45 MHz.** The rectifier's base divider shared the
+stage bases' bias node, which closed a loop through the bias line. The divider
+now has its own filter from VBD.
+
+**1.7 V VCE when VDET opened, 1.5 V when it closed at -20 C.** Stage A's
+collector fell with VDET and cut stage B off through the coupling capacitor, and
+at power-up the bases were not biased yet. Stage A is fed through 1 kohm with
+10 pF, the coupling time constants are 3 ns, and VDET closes 20 ns after VBD.
+
+**The pair offset is twice its budget.** Over 30 samples at tt the two OUTs
+differ by 6.65 mV sigma against 3.6 mV. The offset follows the IF amplitude at
+the rectifier (correlation 0.8), so it is gain mismatch of the two stages,
+probably set by HBT junction capacitance, which the kit spreads by 10% per
+instance. It is open, with the spread bench that would show its effect.
+
+Power-down and headers
+----------------------
+
+**The load header opened 2.8 ns after EN fell.** A cross-coupled level shifter
+with 1.08 V of gate drive is fast on one node and slow on the other. The early
+copy of EN is taken from the fast node and the late copy through a
+high-threshold inverter, and the drivers are skewed; VLOAD now opens in 1.2 to
+1.7 ns.
+
+**The keeper drew 5 uA while active.** The long NMOS that holds the shifter in
+its EN-low state while VDDL is absent is now gated by the shifter's complement,
+so it is off while active.
+
+Calibration check
+-----------------
+
+**The IF detector needs about 100 ns to settle in calcheck.** Each code's run
+starts from an operating point computed with the LO at rest, so the IF node and
+the follower jump when the LO starts, and the IF detector's coupling and bias
+nodes take about 100 ns to recover. In the calcheck run at tt, code 31 read the
+wrong way until 105 ns and right from then on. The bench runs each code for
+230 ns at a 2 ps step and counts the decisions after 150 ns. In use the SAR
+waits 64 clock cycles (1.28 us) per step, so the hardware has far more time.
+
+**The first trim range did not straddle the target.** With RL at 950 ohm the IF
+at code 31 and -32 dBm came out only 0.3 dB above REF in calcheck, so code 31
+counted as an error (it must lie at least 1 dB off). RL at 1150 ohm, CIF at 60 fF
+and the lower DAC range now give -2.5 dB at code 0 and +1.7 dB at code 31, and
+no wrong decision at tt.
+
+**The DAC switches starved at the low end of the reference nodes.** With the
+lower DAC range, VBBL falls to about 0.75 V at code 31, which leaves the lv PMOS
+switches about 0.3 V of overdrive. The 8 um MSB switch could not carry its
+0.23 mA, the leg saturated and the bleeder did not fall with the code, so the IF
+node DC moved by 0.22 V from code 0 to code 31 at 2.7 V. The switches are now
+four times wider (2 to 32 um), each with its well tied to its own source node.
+
+Bench CPU time
+--------------
+
+CPU time of one run at tt on this machine, schematic netlists:
+
+=============  ===========  ========  =====================================
+Bench          CPU, one run  Budget    Note
+=============  ===========  ========  =====================================
+mixer          51 s          60 s
+headroom       630 s         4 min     over: 530 ns of macro transient, 360
+                                       ns of it with the LO at a 3 ps step
+compression    362 s         5 min     over: eight 12.5 ns runs at 1 ps
+powerdown      8 s           30 s
+wakeup         490 s         3 min     over: 250 ns with the LO at 2 ps
+calcheck       900 s         5 min     over: two codes of 230 ns at 2 ps
+comparator     14 s          10 s      over: a 200-cycle ramp, because the
+                                       detector-like followers of the bench
+                                       add their own mismatch to the ramp
+noise          3 s           30 s
+=============  ===========  ========  =====================================
+
+The macro benches are over their budgets because every run carries the whole
+macro, and tusmix_pwr alone holds 123 MOS devices whose compact models are
+evaluated at every 1 to 3 ps step of the LO. The same mixer run with a
+behavioural stand-in for tusmix_pwr (used only while designing) took 12 s
+instead of 30 s. A leaner tusmix_pwr is the first thing to try.
+
+Simulation traps
+----------------
+
+* `option method=gear` given inside `.control` stopped the mixer transient at its
+  first time point (time step too small); the benches use the default
+  trapezoidal rule.
+* `ac lin 2 2.4e9 24e9` returns one point in ngspice 45; the noise bench uses
+  `lin 10`, whose points include both frequencies.
+* In a `foreach` loop, `wrdata name_$power.txt` reads a variable called
+  `power.txt`; the compression bench writes `name_{$power}.txt`.

@@ -1,0 +1,17 @@
+* TUSMIX macro top, above the xschem leaf cells
+.subckt tusmix VDD VDDL VSS RF LO IF REF CAL CLK EN CODE4 CODE3 CODE2 CODE1 CODE0 CMP
+
+* signal path
+xmatch RF RFB VSS rf_match
+xcore VLOAD IFN RFB LO VBRF VBBL VCAS VSS tusmix_core
+xifbuf VLOAD IFN VBEF FCB IF VSS tusmix_ifbuf
+
+* bias and power-down
+xbias VBIAS VDBIAS VDDL VSS CODE4 CODE3 CODE2 CODE1 CODE0 FCB VBRF VBBL VCAS VBEF VBDET tusmix_bias
+xpwr VDD VDDL VSS EN CAL VBIAS VDBIAS VLOAD VDET FC FCB VBRF VBBL VCAS VBEF VBDET tusmix_pwr
+
+* calibration detectors and comparator
+xpdi VDET VSS IF PDI VBDET tusmix_pdet
+xpdr VDET VSS REF PDR VBDET tusmix_pdet
+xcmp VDDL VSS PDI PDR CLK EN CMP tusmix_cmp
+.ends

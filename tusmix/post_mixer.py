@@ -1,0 +1,43 @@
+"""Gain, power and Q1 current of the mixer bench."""
+
+import sys
+
+from tusmix.measure import (MeasureError, gain_db, period_average, source_amplitude,
+                            tone_amplitude)
+from tusmix.waveform import WaveformError, read_table, report, run_dir
+
+IF_HZ = 2.4e9
+RF_DBM = -40.0
+PERIODS = 4
+SETTLED_DB = 0.05
+
+
+def measure(table):
+    time = table["time"]
+    amplitude = tone_amplitude(time, table["v(if)"], IF_HZ, PERIODS)
+
+    # the window before must agree, or the run has not settled
+    earlier = time < time[-1] - PERIODS / IF_HZ + 1e-15
+    before = tone_amplitude(time[earlier], table["v(if)"][earlier], IF_HZ, PERIODS)
+    drift = abs(gain_db(amplitude, before))
+    if drift > SETTLED_DB:
+        raise MeasureError(f"IF amplitude still moves by {drift:.3f} dB between the last two windows")
+
+    power = period_average(time, -(table["v(vdd)"] * table["i(vdd)"] + table["v(vddl)"] * table["i(vddl)"]),
+                           IF_HZ, PERIODS)
+    return {
+        "gain_db": gain_db(amplitude, source_amplitude(RF_DBM)),
+        "power_mw": power * 1e3,
+        "iq1_ma": period_average(time, table["iq1"], IF_HZ, PERIODS) * 1e3,
+        "iq1_programmed_ma": 2 * period_average(time, table["iqa"], IF_HZ, PERIODS) * 1e3,
+    }
+
+
+def main():
+    columns = ["time", "v(if)", "v(vdd)", "v(vddl)", "i(vdd)", "i(vddl)", "iq1", "iqa"]
+    return report("post_mixer", lambda: measure(read_table(run_dir() / "mixer.txt", columns)),
+                  (WaveformError, MeasureError))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,346 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -200 0 0 0 {name=p1 lab=VBIAS}
+C {iopin.sym} -200 30 0 0 {name=p2 lab=VDBIAS}
+C {iopin.sym} -200 60 0 0 {name=p3 lab=VDDL}
+C {iopin.sym} -200 90 0 0 {name=p4 lab=VSS}
+C {iopin.sym} -200 120 0 0 {name=p5 lab=CODE4}
+C {iopin.sym} -200 150 0 0 {name=p6 lab=CODE3}
+C {iopin.sym} -200 180 0 0 {name=p7 lab=CODE2}
+C {iopin.sym} -200 210 0 0 {name=p8 lab=CODE1}
+C {iopin.sym} -200 240 0 0 {name=p9 lab=CODE0}
+C {iopin.sym} -200 270 0 0 {name=p10 lab=FCB}
+C {iopin.sym} -200 300 0 0 {name=p11 lab=VBRF}
+C {iopin.sym} -200 330 0 0 {name=p12 lab=VBBL}
+C {iopin.sym} -200 360 0 0 {name=p13 lab=VCAS}
+C {iopin.sym} -200 390 0 0 {name=p14 lab=VBEF}
+C {iopin.sym} -200 420 0 0 {name=p15 lab=VBDET}
+T {reference for Q1 (VBRF)} 0 -10 0 0 0.3 0.3 {}
+C {sg13g2_pr/rsil.sym} 100 80 0 0 {name=RA model=rsil spiceprefix=X w=1u l=315u b=0 m=1 body=VSS}
+C {lab_pin.sym} 100 50 0 1 {name=l1 lab=VBIAS}
+C {lab_pin.sym} 100 110 0 1 {name=l2 lab=VBRF}
+T {about 2.3k, 0.71 mA, drawn like RL so the load drop tracks VDD and the rsil corner} 130 120 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 420 80 0 0 {name=QA model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 440 50 0 1 {name=l3 lab=VBRF}
+C {lab_pin.sym} 400 80 0 0 {name=l4 lab=VBRF}
+C {lab_pin.sym} 440 110 0 1 {name=l5 lab=EA}
+C {lab_pin.sym} 440 80 0 1 {name=l6 lab=VSS}
+T {half of Q1, 2:1 mirror} 450 120 0 0 0.15 0.15 {}
+C {sg13g2_pr/rsil.sym} 740 80 0 0 {name=REA model=rsil spiceprefix=X w=2u l=2u b=0 m=1 body=VSS}
+C {lab_pin.sym} 740 50 0 1 {name=l7 lab=EA}
+C {lab_pin.sym} 740 110 0 1 {name=l8 lab=VSS}
+T {about 9.5 ohm, twice Q1's RE, same resistor type as RE} 770 120 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1060 80 0 0 {name=CA model=cap_cmim spiceprefix=X w=20u l=20u m=1}
+C {lab_pin.sym} 1060 50 0 1 {name=l9 lab=VBRF}
+C {lab_pin.sym} 1060 110 0 1 {name=l10 lab=VSS}
+T {0.6 pF decoupling of the reference node} 1090 120 0 0 0.15 0.15 {}
+T {reference for the bleeder (VBBL)} 0 250 0 0 0.3 0.3 {}
+C {sg13g2_pr/rsil.sym} 100 340 0 0 {name=RB model=rsil spiceprefix=X w=1u l=365u b=0 m=1 body=VSS}
+C {lab_pin.sym} 100 310 0 1 {name=l11 lab=VBIAS}
+C {lab_pin.sym} 100 370 0 1 {name=l12 lab=VBBL}
+T {about 2.7k, 0.58 mA, drawn like RL} 130 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 420 340 0 0 {name=QB model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 440 310 0 1 {name=l13 lab=VBBL}
+C {lab_pin.sym} 400 340 0 0 {name=l14 lab=VBBL}
+C {lab_pin.sym} 440 370 0 1 {name=l15 lab=EB}
+C {lab_pin.sym} 440 340 0 1 {name=l16 lab=VSS}
+T {bleeder reference diode} 450 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 740 340 0 0 {name=REB model=rppd spiceprefix=X w=2u l=3.93u b=0 m=1 body=VSS}
+C {lab_pin.sym} 740 310 0 1 {name=l17 lab=EB}
+C {lab_pin.sym} 740 370 0 1 {name=l18 lab=VSS}
+T {about 535 ohm, with RBE in the core a 1.15 mirror, so the bleeder gives up what Q1 takes with the LO on} 770 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1060 340 0 0 {name=CB model=cap_cmim spiceprefix=X w=20u l=20u m=1}
+C {lab_pin.sym} 1060 310 0 1 {name=l19 lab=VBBL}
+C {lab_pin.sym} 1060 370 0 1 {name=l20 lab=VSS}
+T {0.6 pF decoupling of the reference node} 1090 380 0 0 0.15 0.15 {}
+T {DAC master} 0 510 0 0 0.3 0.3 {}
+C {sg13g2_pr/rsil.sym} 100 600 0 0 {name=RM model=rsil spiceprefix=X w=1u l=868u b=0 m=1 body=VSS}
+C {lab_pin.sym} 100 570 0 1 {name=l21 lab=VBIAS}
+C {lab_pin.sym} 100 630 0 1 {name=l22 lab=NM}
+T {about 6.3k sets the DAC total to 0.45 mA, rsil like RA and RB} 130 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 420 600 0 0 {name=QM0 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 440 570 0 1 {name=l23 lab=NM}
+C {lab_pin.sym} 400 600 0 0 {name=l24 lab=NM}
+C {lab_pin.sym} 440 630 0 1 {name=l25 lab=EM0}
+C {lab_pin.sym} 440 600 0 1 {name=l26 lab=VSS}
+T {master is 16 units, same density as every leg} 450 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 740 600 0 0 {name=REM0 model=rppd spiceprefix=X w=4u l=19.44u b=0 m=1 body=VSS}
+C {lab_pin.sym} 740 570 0 1 {name=l27 lab=EM0}
+C {lab_pin.sym} 740 630 0 1 {name=l28 lab=VSS}
+T {unit resistor 10.3k scaled by 8, 0.15 V drop} 770 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 1060 600 0 0 {name=QM1 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 1080 570 0 1 {name=l29 lab=NM}
+C {lab_pin.sym} 1040 600 0 0 {name=l30 lab=NM}
+C {lab_pin.sym} 1080 630 0 1 {name=l31 lab=EM1}
+C {lab_pin.sym} 1080 600 0 1 {name=l32 lab=VSS}
+T {second half of the master} 1090 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1380 600 0 0 {name=REM1 model=rppd spiceprefix=X w=4u l=19.44u b=0 m=1 body=VSS}
+C {lab_pin.sym} 1380 570 0 1 {name=l33 lab=EM1}
+C {lab_pin.sym} 1380 630 0 1 {name=l34 lab=VSS}
+T {as REM0} 1410 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 600 0 0 {name=CM model=cap_cmim spiceprefix=X w=10u l=10u m=1}
+C {lab_pin.sym} 1700 570 0 1 {name=l35 lab=NM}
+C {lab_pin.sym} 1700 630 0 1 {name=l36 lab=VSS}
+T {0.15 pF decoupling of the master line} 1730 640 0 0 0.15 0.15 {}
+T {DAC leg 0} 0 770 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 100 860 0 0 {name=QD0 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 120 830 0 1 {name=l37 lab=D0}
+C {lab_pin.sym} 80 860 0 0 {name=l38 lab=NM}
+C {lab_pin.sym} 120 890 0 1 {name=l39 lab=ED0}
+C {lab_pin.sym} 120 860 0 1 {name=l40 lab=VSS}
+T {1 unit(s), 14.5 uA each} 130 900 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 420 860 0 0 {name=RED0 model=rppd spiceprefix=X w=0.5u l=19.44u b=0 m=1 body=VSS}
+C {lab_pin.sym} 420 830 0 1 {name=l41 lab=ED0}
+C {lab_pin.sym} 420 890 0 1 {name=l42 lab=VSS}
+T {unit 10.3k divided by 1} 450 900 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 860 0 0 {name=MA0 model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 760 890 0 1 {name=l43 lab=D0}
+C {lab_pin.sym} 720 860 0 0 {name=l44 lab=CODE0}
+C {lab_pin.sym} 760 830 0 1 {name=l45 lab=VBRF}
+C {lab_pin.sym} 760 860 0 1 {name=l46 lab=VBRF}
+T {steers the leg to VBRF when CODE0 is low, width scales with the leg for 0.6 V of gate drive} 770 900 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 860 0 0 {name=MB0 model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 1080 890 0 1 {name=l47 lab=D0}
+C {lab_pin.sym} 1040 860 0 0 {name=l48 lab=CODEB0}
+C {lab_pin.sym} 1080 830 0 1 {name=l49 lab=VBBL}
+C {lab_pin.sym} 1080 860 0 1 {name=l50 lab=VBBL}
+T {steers the leg to VBBL when CODE0 is high} 1090 900 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 860 0 0 {name=MIP0 model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 1400 890 0 1 {name=l51 lab=CODEB0}
+C {lab_pin.sym} 1360 860 0 0 {name=l52 lab=CODE0}
+C {lab_pin.sym} 1400 830 0 1 {name=l53 lab=VDDL}
+C {lab_pin.sym} 1400 860 0 1 {name=l54 lab=VDDL}
+T {minimum inverter for the complement} 1410 900 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 860 0 0 {name=MIN0 model=sg13_lv_nmos spiceprefix=X w=0.15u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 1720 830 0 1 {name=l55 lab=CODEB0}
+C {lab_pin.sym} 1680 860 0 0 {name=l56 lab=CODE0}
+C {lab_pin.sym} 1720 890 0 1 {name=l57 lab=VSS}
+C {lab_pin.sym} 1720 860 0 1 {name=l58 lab=VSS}
+T {minimum inverter for the complement} 1730 900 0 0 0.15 0.15 {}
+T {DAC leg 1} 0 1030 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 100 1120 0 0 {name=QD1 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 120 1090 0 1 {name=l59 lab=D1}
+C {lab_pin.sym} 80 1120 0 0 {name=l60 lab=NM}
+C {lab_pin.sym} 120 1150 0 1 {name=l61 lab=ED1}
+C {lab_pin.sym} 120 1120 0 1 {name=l62 lab=VSS}
+T {2 unit(s), 14.5 uA each} 130 1160 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 420 1120 0 0 {name=RED1 model=rppd spiceprefix=X w=1.0u l=19.44u b=0 m=1 body=VSS}
+C {lab_pin.sym} 420 1090 0 1 {name=l63 lab=ED1}
+C {lab_pin.sym} 420 1150 0 1 {name=l64 lab=VSS}
+T {unit 10.3k divided by 2} 450 1160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 1120 0 0 {name=MA1 model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 760 1150 0 1 {name=l65 lab=D1}
+C {lab_pin.sym} 720 1120 0 0 {name=l66 lab=CODE1}
+C {lab_pin.sym} 760 1090 0 1 {name=l67 lab=VBRF}
+C {lab_pin.sym} 760 1120 0 1 {name=l68 lab=VBRF}
+T {steers the leg to VBRF when CODE1 is low, width scales with the leg for 0.6 V of gate drive} 770 1160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 1120 0 0 {name=MB1 model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 1080 1150 0 1 {name=l69 lab=D1}
+C {lab_pin.sym} 1040 1120 0 0 {name=l70 lab=CODEB1}
+C {lab_pin.sym} 1080 1090 0 1 {name=l71 lab=VBBL}
+C {lab_pin.sym} 1080 1120 0 1 {name=l72 lab=VBBL}
+T {steers the leg to VBBL when CODE1 is high} 1090 1160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 1120 0 0 {name=MIP1 model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 1400 1150 0 1 {name=l73 lab=CODEB1}
+C {lab_pin.sym} 1360 1120 0 0 {name=l74 lab=CODE1}
+C {lab_pin.sym} 1400 1090 0 1 {name=l75 lab=VDDL}
+C {lab_pin.sym} 1400 1120 0 1 {name=l76 lab=VDDL}
+T {minimum inverter for the complement} 1410 1160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1120 0 0 {name=MIN1 model=sg13_lv_nmos spiceprefix=X w=0.15u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 1720 1090 0 1 {name=l77 lab=CODEB1}
+C {lab_pin.sym} 1680 1120 0 0 {name=l78 lab=CODE1}
+C {lab_pin.sym} 1720 1150 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 1720 1120 0 1 {name=l80 lab=VSS}
+T {minimum inverter for the complement} 1730 1160 0 0 0.15 0.15 {}
+T {DAC leg 2} 0 1290 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 100 1380 0 0 {name=QD2 model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 120 1350 0 1 {name=l81 lab=D2}
+C {lab_pin.sym} 80 1380 0 0 {name=l82 lab=NM}
+C {lab_pin.sym} 120 1410 0 1 {name=l83 lab=ED2}
+C {lab_pin.sym} 120 1380 0 1 {name=l84 lab=VSS}
+T {4 unit(s), 14.5 uA each} 130 1420 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 420 1380 0 0 {name=RED2 model=rppd spiceprefix=X w=2.0u l=19.44u b=0 m=1 body=VSS}
+C {lab_pin.sym} 420 1350 0 1 {name=l85 lab=ED2}
+C {lab_pin.sym} 420 1410 0 1 {name=l86 lab=VSS}
+T {unit 10.3k divided by 4} 450 1420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 1380 0 0 {name=MA2 model=sg13_lv_pmos spiceprefix=X w=8u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 760 1410 0 1 {name=l87 lab=D2}
+C {lab_pin.sym} 720 1380 0 0 {name=l88 lab=CODE2}
+C {lab_pin.sym} 760 1350 0 1 {name=l89 lab=VBRF}
+C {lab_pin.sym} 760 1380 0 1 {name=l90 lab=VBRF}
+T {steers the leg to VBRF when CODE2 is low, width scales with the leg for 0.6 V of gate drive} 770 1420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 1380 0 0 {name=MB2 model=sg13_lv_pmos spiceprefix=X w=8u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 1080 1410 0 1 {name=l91 lab=D2}
+C {lab_pin.sym} 1040 1380 0 0 {name=l92 lab=CODEB2}
+C {lab_pin.sym} 1080 1350 0 1 {name=l93 lab=VBBL}
+C {lab_pin.sym} 1080 1380 0 1 {name=l94 lab=VBBL}
+T {steers the leg to VBBL when CODE2 is high} 1090 1420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 1380 0 0 {name=MIP2 model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 1400 1410 0 1 {name=l95 lab=CODEB2}
+C {lab_pin.sym} 1360 1380 0 0 {name=l96 lab=CODE2}
+C {lab_pin.sym} 1400 1350 0 1 {name=l97 lab=VDDL}
+C {lab_pin.sym} 1400 1380 0 1 {name=l98 lab=VDDL}
+T {minimum inverter for the complement} 1410 1420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1380 0 0 {name=MIN2 model=sg13_lv_nmos spiceprefix=X w=0.15u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 1720 1350 0 1 {name=l99 lab=CODEB2}
+C {lab_pin.sym} 1680 1380 0 0 {name=l100 lab=CODE2}
+C {lab_pin.sym} 1720 1410 0 1 {name=l101 lab=VSS}
+C {lab_pin.sym} 1720 1380 0 1 {name=l102 lab=VSS}
+T {minimum inverter for the complement} 1730 1420 0 0 0.15 0.15 {}
+T {DAC leg 3} 0 1550 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 100 1640 0 0 {name=QD3 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 120 1610 0 1 {name=l103 lab=D3}
+C {lab_pin.sym} 80 1640 0 0 {name=l104 lab=NM}
+C {lab_pin.sym} 120 1670 0 1 {name=l105 lab=ED3}
+C {lab_pin.sym} 120 1640 0 1 {name=l106 lab=VSS}
+T {8 unit(s), 14.5 uA each} 130 1680 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 420 1640 0 0 {name=RED3 model=rppd spiceprefix=X w=4.0u l=19.44u b=0 m=1 body=VSS}
+C {lab_pin.sym} 420 1610 0 1 {name=l107 lab=ED3}
+C {lab_pin.sym} 420 1670 0 1 {name=l108 lab=VSS}
+T {unit 10.3k divided by 8} 450 1680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 1640 0 0 {name=MA3 model=sg13_lv_pmos spiceprefix=X w=16u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 760 1670 0 1 {name=l109 lab=D3}
+C {lab_pin.sym} 720 1640 0 0 {name=l110 lab=CODE3}
+C {lab_pin.sym} 760 1610 0 1 {name=l111 lab=VBRF}
+C {lab_pin.sym} 760 1640 0 1 {name=l112 lab=VBRF}
+T {steers the leg to VBRF when CODE3 is low, width scales with the leg for 0.6 V of gate drive} 770 1680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 1640 0 0 {name=MB3 model=sg13_lv_pmos spiceprefix=X w=16u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 1080 1670 0 1 {name=l113 lab=D3}
+C {lab_pin.sym} 1040 1640 0 0 {name=l114 lab=CODEB3}
+C {lab_pin.sym} 1080 1610 0 1 {name=l115 lab=VBBL}
+C {lab_pin.sym} 1080 1640 0 1 {name=l116 lab=VBBL}
+T {steers the leg to VBBL when CODE3 is high} 1090 1680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 1640 0 0 {name=MIP3 model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 1400 1670 0 1 {name=l117 lab=CODEB3}
+C {lab_pin.sym} 1360 1640 0 0 {name=l118 lab=CODE3}
+C {lab_pin.sym} 1400 1610 0 1 {name=l119 lab=VDDL}
+C {lab_pin.sym} 1400 1640 0 1 {name=l120 lab=VDDL}
+T {minimum inverter for the complement} 1410 1680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1640 0 0 {name=MIN3 model=sg13_lv_nmos spiceprefix=X w=0.15u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 1720 1610 0 1 {name=l121 lab=CODEB3}
+C {lab_pin.sym} 1680 1640 0 0 {name=l122 lab=CODE3}
+C {lab_pin.sym} 1720 1670 0 1 {name=l123 lab=VSS}
+C {lab_pin.sym} 1720 1640 0 1 {name=l124 lab=VSS}
+T {minimum inverter for the complement} 1730 1680 0 0 0.15 0.15 {}
+T {DAC leg 4} 0 1810 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 100 1900 0 0 {name=QD4A model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 120 1870 0 1 {name=l125 lab=D4}
+C {lab_pin.sym} 80 1900 0 0 {name=l126 lab=NM}
+C {lab_pin.sym} 120 1930 0 1 {name=l127 lab=ED4A}
+C {lab_pin.sym} 120 1900 0 1 {name=l128 lab=VSS}
+T {16 units as two Nx=8 devices, Nx tops out at 10} 130 1940 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 420 1900 0 0 {name=RED4A model=rppd spiceprefix=X w=4u l=19.44u b=0 m=1 body=VSS}
+C {lab_pin.sym} 420 1870 0 1 {name=l129 lab=ED4A}
+C {lab_pin.sym} 420 1930 0 1 {name=l130 lab=VSS}
+T {unit 10.3k divided by 8} 450 1940 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 740 1900 0 0 {name=QD4B model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 760 1870 0 1 {name=l131 lab=D4}
+C {lab_pin.sym} 720 1900 0 0 {name=l132 lab=NM}
+C {lab_pin.sym} 760 1930 0 1 {name=l133 lab=ED4B}
+C {lab_pin.sym} 760 1900 0 1 {name=l134 lab=VSS}
+T {second half of the MSB} 770 1940 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1060 1900 0 0 {name=RED4B model=rppd spiceprefix=X w=4u l=19.44u b=0 m=1 body=VSS}
+C {lab_pin.sym} 1060 1870 0 1 {name=l135 lab=ED4B}
+C {lab_pin.sym} 1060 1930 0 1 {name=l136 lab=VSS}
+T {unit 10.3k divided by 8} 1090 1940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 1900 0 0 {name=MA4 model=sg13_lv_pmos spiceprefix=X w=32u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 1400 1930 0 1 {name=l137 lab=D4}
+C {lab_pin.sym} 1360 1900 0 0 {name=l138 lab=CODE4}
+C {lab_pin.sym} 1400 1870 0 1 {name=l139 lab=VBRF}
+C {lab_pin.sym} 1400 1900 0 1 {name=l140 lab=VBRF}
+T {steers the MSB to VBRF when CODE4 is low} 1410 1940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1900 0 0 {name=MB4 model=sg13_lv_pmos spiceprefix=X w=32u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 1720 1930 0 1 {name=l141 lab=D4}
+C {lab_pin.sym} 1680 1900 0 0 {name=l142 lab=CODEB4}
+C {lab_pin.sym} 1720 1870 0 1 {name=l143 lab=VBBL}
+C {lab_pin.sym} 1720 1900 0 1 {name=l144 lab=VBBL}
+T {steers the MSB to VBBL when CODE4 is high} 1730 1940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2160 0 0 {name=MIP4 model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 120 2190 0 1 {name=l145 lab=CODEB4}
+C {lab_pin.sym} 80 2160 0 0 {name=l146 lab=CODE4}
+C {lab_pin.sym} 120 2130 0 1 {name=l147 lab=VDDL}
+C {lab_pin.sym} 120 2160 0 1 {name=l148 lab=VDDL}
+T {minimum inverter for the complement} 130 2200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2160 0 0 {name=MIN4 model=sg13_lv_nmos spiceprefix=X w=0.15u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 440 2130 0 1 {name=l149 lab=CODEB4}
+C {lab_pin.sym} 400 2160 0 0 {name=l150 lab=CODE4}
+C {lab_pin.sym} 440 2190 0 1 {name=l151 lab=VSS}
+C {lab_pin.sym} 440 2160 0 1 {name=l152 lab=VSS}
+T {minimum inverter for the complement} 450 2200 0 0 0.15 0.15 {}
+T {cascode bias (VCAS)} 0 2330 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 100 2420 0 0 {name=RCF model=rppd spiceprefix=X w=0.5u l=26u b=0 m=1 body=VSS}
+C {lab_pin.sym} 100 2390 0 1 {name=l153 lab=VBIAS}
+C {lab_pin.sym} 100 2450 0 1 {name=l154 lab=NC}
+T {13.8k, 100 uA into the diode} 130 2460 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 420 2420 0 0 {name=QC model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 440 2390 0 1 {name=l155 lab=NC}
+C {lab_pin.sym} 400 2420 0 0 {name=l156 lab=NC}
+C {lab_pin.sym} 440 2450 0 1 {name=l157 lab=EC}
+C {lab_pin.sym} 440 2420 0 1 {name=l158 lab=VSS}
+T {VCAS follows one VBE} 450 2460 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 740 2420 0 0 {name=REC model=rppd spiceprefix=X w=0.5u l=6.3u b=0 m=1 body=VSS}
+C {lab_pin.sym} 740 2390 0 1 {name=l159 lab=EC}
+C {lab_pin.sym} 740 2450 0 1 {name=l160 lab=VSS}
+T {3.4k lifts VCAS to 1.1 V, sets how deep Q1 saturates on the LO trough} 770 2460 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1060 2420 0 0 {name=RCI model=rppd spiceprefix=X w=0.5u l=4u b=0 m=1 body=VSS}
+C {lab_pin.sym} 1060 2390 0 1 {name=l161 lab=NC}
+C {lab_pin.sym} 1060 2450 0 1 {name=l162 lab=VCAS}
+T {2.2k isolates the line from the diode node} 1090 2460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 2420 0 0 {name=MCF model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 1400 2450 0 1 {name=l163 lab=VCAS}
+C {lab_pin.sym} 1360 2420 0 0 {name=l164 lab=FCB}
+C {lab_pin.sym} 1400 2390 0 1 {name=l165 lab=NC}
+C {lab_pin.sym} 1400 2420 0 1 {name=l166 lab=NC}
+T {fast charge bypass of RCI} 1410 2460 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 2420 0 0 {name=CC model=cap_cmim spiceprefix=X w=25u l=25u m=1}
+C {lab_pin.sym} 1700 2390 0 1 {name=l167 lab=VCAS}
+C {lab_pin.sym} 1700 2450 0 1 {name=l168 lab=VSS}
+T {0.94 pF decoupling, LO return} 1730 2460 0 0 0.15 0.15 {}
+T {follower bias (VBEF)} 0 2590 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 100 2680 0 0 {name=RFF model=rppd spiceprefix=X w=0.5u l=20.3u b=0 m=1 body=VSS}
+C {lab_pin.sym} 100 2650 0 1 {name=l169 lab=VBIAS}
+C {lab_pin.sym} 100 2710 0 1 {name=l170 lab=NF}
+T {10.8k, about 100 uA} 130 2720 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 420 2680 0 0 {name=QF model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 440 2650 0 1 {name=l171 lab=NF}
+C {lab_pin.sym} 400 2680 0 0 {name=l172 lab=NF}
+C {lab_pin.sym} 440 2710 0 1 {name=l173 lab=EF}
+C {lab_pin.sym} 440 2680 0 1 {name=l174 lab=VSS}
+T {VBEF is one VBE plus the REF drop} 450 2720 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 740 2680 0 0 {name=REF model=rppd spiceprefix=X w=0.5u l=11.6u b=0 m=1 body=VSS}
+C {lab_pin.sym} 740 2650 0 1 {name=l175 lab=EF}
+C {lab_pin.sym} 740 2710 0 1 {name=l176 lab=VSS}
+T {6.2k puts VBEF near 1.42 V, the follower emitter near 0.55 V} 770 2720 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1060 2680 0 0 {name=RFI model=rppd spiceprefix=X w=0.5u l=4u b=0 m=1 body=VSS}
+C {lab_pin.sym} 1060 2650 0 1 {name=l177 lab=NF}
+C {lab_pin.sym} 1060 2710 0 1 {name=l178 lab=VBEF}
+T {2.2k isolates the line from the diode node} 1090 2720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 2680 0 0 {name=MFF model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 1400 2710 0 1 {name=l179 lab=VBEF}
+C {lab_pin.sym} 1360 2680 0 0 {name=l180 lab=FCB}
+C {lab_pin.sym} 1400 2650 0 1 {name=l181 lab=NF}
+C {lab_pin.sym} 1400 2680 0 1 {name=l182 lab=NF}
+T {fast charge bypass of RFI} 1410 2720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 2680 0 0 {name=CF model=cap_cmim spiceprefix=X w=25u l=25u m=1}
+C {lab_pin.sym} 1700 2650 0 1 {name=l183 lab=VBEF}
+C {lab_pin.sym} 1700 2710 0 1 {name=l184 lab=VSS}
+T {0.94 pF decoupling} 1730 2720 0 0 0.15 0.15 {}
+T {detector bias (VBDET)} 0 2850 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 100 2940 0 0 {name=RDF model=rppd spiceprefix=X w=0.5u l=28.3u b=0 m=1 body=VSS}
+C {lab_pin.sym} 100 2910 0 1 {name=l185 lab=VDBIAS}
+C {lab_pin.sym} 100 2970 0 1 {name=l186 lab=VBDET}
+T {15k, 100 uA while CAL is high} 130 2980 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 420 2940 0 0 {name=QDT model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 440 2910 0 1 {name=l187 lab=VBDET}
+C {lab_pin.sym} 400 2940 0 0 {name=l188 lab=VBDET}
+C {lab_pin.sym} 440 2970 0 1 {name=l189 lab=EDT}
+C {lab_pin.sym} 440 2940 0 1 {name=l190 lab=VSS}
+T {detector reference diode} 450 2980 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 740 2940 0 0 {name=REDT model=rppd spiceprefix=X w=0.5u l=3.66u b=0 m=1 body=VSS}
+C {lab_pin.sym} 740 2910 0 1 {name=l191 lab=EDT}
+C {lab_pin.sym} 740 2970 0 1 {name=l192 lab=VSS}
+T {2k, 0.2 V drop as the detectors' sinks use} 770 2980 0 0 0.15 0.15 {}

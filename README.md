@@ -1,0 +1,95 @@
+# TUSMIX
+
+TUSMIX is a 24 GHz receive mixer hard macro on IHP SG13G2 for a duty-cycled
+wireless sensor node. It converts 24 GHz RF with a 21.6 GHz LO to a 2.4 GHz IF
+with about 7 dB of conversion gain, drawing about 12 mW while listening and a few
+nanoamperes in power-down.
+
+The core is a single-ended npn13G2 cascode mixer. RF drives the base of the
+degenerated common-emitter transistor Q1, the LO drives the base of the
+common-base transistor Q2, and the IF is taken at Q2's collector across an rsil
+load. An emitter follower drives the next stage (200 ohm in parallel with
+150 fF). A bias mirror with a 5-bit current-steering trim DAC sets Q1's current
+while a bleeder keeps the load current constant, two matched HBT peak detectors
+and a StrongARM comparator let a successive-approximation search set the trim
+code from a -32 dBm calibration tone, and EN powers the macro down between listen
+windows.
+
+```
+ RF 50R -- rf_match (1.3 nH, Q 15; cap_cmim) --+
+                                               |        VLOAD (load header)
+ LO 50R --(cap_cmim divider)-- Q2 base         |          |
+                                |         tusmix_core     RL rsil
+                            Q2 (common base) <-- VCAS     |
+                                |                         +-- IF node --+-- bleeder <-- VBBL
+                            Q1 (common emitter) <-- VBRF  |             |
+                                |                    tusmix_ifbuf (RC, follower, cascode) --> IF (200R || 150f)
+                               Re                                                  |
+                                                                          tusmix_pdet (IF) --+
+ REF 50R (unterminated) ------------------------------------------------> tusmix_pdet (REF) -+--> tusmix_cmp --> CMP
+                                                                                                   ^ CLK, EN
+ CODE[4:0] --> tusmix_bias (rsil references, 5-bit DAC of npn sinks and lv PMOS pairs) --> VBRF VBBL VCAS VBEF VBDET
+ EN, CAL ----> tusmix_pwr (level shifters, headers, clamps, pull-downs, one-shot) --> VBIAS VDBIAS VLOAD VDET FC FCB
+```
+
+## Results
+
+All figures come from schematic transistors with estimated wire loads; no block
+is drawn yet, so nothing here is extracted. Each figure names the run that made
+it: `signoff sim signoff/tusmix.toml BENCH --corner tt` (with `--at vdd=2.7` for
+headroom) or `make gainlaw`.
+
+RESULTS_TABLE
+
+The gain law against code at typical is in [doc/gainlaw_tt.md](doc/gainlaw_tt.md)
+and below. Parts of the specification that are not built or not met yet are
+listed, with their reasons, in [signoff/pending](signoff/pending), which CI
+prints.
+
+![Gain law at typical](doc/gainlaw_tt.png)
+
+## Ports
+
+| Port | Domain | Direction | Use |
+|---|---|---|---|
+| VDD | 2.3 to 2.7 V | supply | everything but comparator and logic |
+| VDDL | 1.2 V | supply | comparator, level shifter inputs, code inverters |
+| VSS | 0 V | ground | |
+| RF | 50 ohm | in | 24 GHz, -40 dBm in use, -32 dBm calibration tone |
+| LO | 50 ohm | in | 21.6 GHz, 0 dBm available |
+| IF | next stage | out | 2.4 GHz into 200 ohm in parallel with 150 fF |
+| REF | 50 ohm source, unterminated | in | 2.4 GHz, 35.6 mV on the pad, calibration only |
+| CAL | VDDL | in | high while the trim search runs; biases the detectors |
+| CLK | VDDL, from 50 ohm | in | comparator clock, 50 MHz, stopped in power-down |
+| EN | VDDL | in | high is active |
+| CODE[4:0] | VDDL | in | trim code, higher code gives more gain |
+| CMP | VDDL | out | 1 when the IF detector is above the reference detector |
+
+## Running it
+
+The project needs the `signoff` command (the sign-off tool of this workplace),
+ngspice 45, xschem, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3. Only a run
+whose last line reads SIGNOFF PASS is signed off; today the run ends in SIGNOFF
+OPEN, because the items in signoff/pending are not done.
+
+On a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make main` | netlists the schematics and simulates the whole macro at typical, printing its conversion gain |
+| `bash .ci/run` | installs what the project uses, then runs `make check`: netlists, unit tests, and `signoff run` on each configuration in signoff/ |
+
+`make gainlaw` records the gain at all 32 codes with the LO on (about 20 CPU
+minutes). Single benches run with `signoff sim signoff/tusmix.toml BENCH --corner tt`.
+
+## Layout of the project
+
+| Path | Contents |
+|---|---|
+| xschem/ | one schematic per leaf block |
+| spice/tusmix.spice | the macro top above the leaf blocks |
+| benches/ | ngspice decks, one per bench |
+| tusmix/ | measurements (Python) and the gain-law script |
+| tests/ | unit tests of the measurements; tests/cases holds their inputs |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design notes, design review, block notes, gain law |
