@@ -1,22 +1,30 @@
 TUSMIX comparator offset, slow differential ramp through zero
 
 .param vcm = 0.28
-.param span = 12m
+.param span = 24m
 .param period = 20n
-.param cycles = 200
+.param cycles = 300
 .param tramp = {cycles * period}
 
 * supply
 Vddl vddl 0 {vddl}
 
-* detector-like inputs: an emitter follower on VDD charging a 3 pF hold
-* capacitor with a 15 kohm sink, as the peak detector's output stage, its base
-* ramped so that the differential at the pins goes from -span/2 to +span/2
+* detector-like inputs: emitter followers on VDD charging a 3 pF hold
+* capacitor with a 15 kohm sink, as the peak detector's output stage, their
+* bases ramped through span/2 each way. The followers' own mismatch moves the
+* differential at the pins by a few mV, so the span is wide and the offset is
+* read at the pins.
 Vdd vdd 0 {vdd}
 Vsp srcp 0 pwl(0 {vcm + 0.85 - span / 4} {tramp} {vcm + 0.85 + span / 4})
 Vsm srcm 0 pwl(0 {vcm + 0.85 + span / 4} {tramp} {vcm + 0.85 - span / 4})
-Xfp vdd srcp inp 0 npn13G2 Nx=4
-Xfm vdd srcm inm 0 npn13G2 Nx=4
+Xfp1 vdd srcp inp 0 npn13G2 Nx=1
+Xfp2 vdd srcp inp 0 npn13G2 Nx=1
+Xfp3 vdd srcp inp 0 npn13G2 Nx=1
+Xfp4 vdd srcp inp 0 npn13G2 Nx=1
+Xfm1 vdd srcm inm 0 npn13G2 Nx=1
+Xfm2 vdd srcm inm 0 npn13G2 Nx=1
+Xfm3 vdd srcm inm 0 npn13G2 Nx=1
+Xfm4 vdd srcm inm 0 npn13G2 Nx=1
 Chp inp 0 3p
 Chm inm 0 3p
 Rhp inp 0 15k

@@ -127,6 +127,20 @@ high-threshold inverter, and the drivers are skewed; VLOAD now opens in 1.2 to
 its EN-low state while VDDL is absent is now gated by the shifter's complement,
 so it is off while active.
 
+Wake-up
+-------
+
+**Q2 saw 1.53 V while the macro woke with the LO on.** In the first full
+sign-off run the headroom bench gave 1.53 V at slow and 2.7 V, 17 ns after EN
+rose with CAL high: the IF node overshot its DC level by about 0.15 V while the
+LO pulled Q2's emitter to 30 mV. Before the load header closes, Q2's collector
+sits at 0 V and its base current pulls the VCAS line down through the 2.2 kohm
+feed, and the line then recovered through 2.2 kohm and a 3.7 kohm reference
+into 0.94 pF. Q1 stayed deeper in saturation meanwhile, the load current was
+short, and the IF node rose above its final value. The VCAS reference now runs
+at 0.3 mA with a 900 ohm emitter resistor and a 510 ohm isolation resistor, so
+the line recovers in about 1 ns; the same run gives 1.40 V.
+
 Calibration check
 -----------------
 
@@ -166,9 +180,9 @@ compression    362 s         5 min     over: eight 12.5 ns runs at 1 ps
 powerdown      8 s           30 s
 wakeup         490 s         3 min     over: 250 ns with the LO at 2 ps
 calcheck       900 s         5 min     over: two codes of 230 ns at 2 ps
-comparator     14 s          10 s      over: a 200-cycle ramp, because the
-                                       detector-like followers of the bench
-                                       add their own mismatch to the ramp
+comparator     24 s          10 s      over: a 300-cycle ramp over 24 mV,
+                                       because the detector-like followers
+                                       of the bench add their own mismatch
 noise          3 s           30 s
 =============  ===========  ========  =====================================
 

@@ -272,24 +272,24 @@ C {lab_pin.sym} 440 2190 0 1 {name=l151 lab=VSS}
 C {lab_pin.sym} 440 2160 0 1 {name=l152 lab=VSS}
 T {minimum inverter for the complement} 450 2200 0 0 0.15 0.15 {}
 T {cascode bias (VCAS)} 0 2330 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 100 2420 0 0 {name=RCF model=rppd spiceprefix=X w=0.5u l=26u b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 100 2420 0 0 {name=RCF model=rppd spiceprefix=X w=0.5u l=8.6u b=0 m=1 body=VSS}
 C {lab_pin.sym} 100 2390 0 1 {name=l153 lab=VBIAS}
 C {lab_pin.sym} 100 2450 0 1 {name=l154 lab=NC}
-T {13.8k, 100 uA into the diode} 130 2460 0 0 0.15 0.15 {}
+T {4.6k, 0.3 mA into the diode, so the line recovers in about 1 ns} 130 2460 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 420 2420 0 0 {name=QC model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 440 2390 0 1 {name=l155 lab=NC}
 C {lab_pin.sym} 400 2420 0 0 {name=l156 lab=NC}
 C {lab_pin.sym} 440 2450 0 1 {name=l157 lab=EC}
 C {lab_pin.sym} 440 2420 0 1 {name=l158 lab=VSS}
 T {VCAS follows one VBE} 450 2460 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 740 2420 0 0 {name=REC model=rppd spiceprefix=X w=0.5u l=6.3u b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 740 2420 0 0 {name=REC model=rppd spiceprefix=X w=0.5u l=1.57u b=0 m=1 body=VSS}
 C {lab_pin.sym} 740 2390 0 1 {name=l159 lab=EC}
 C {lab_pin.sym} 740 2450 0 1 {name=l160 lab=VSS}
-T {3.4k lifts VCAS to 1.1 V, sets how deep Q1 saturates on the LO trough} 770 2460 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1060 2420 0 0 {name=RCI model=rppd spiceprefix=X w=0.5u l=4u b=0 m=1 body=VSS}
+T {900 ohm lifts VCAS to about 1.12 V, sets how deep Q1 saturates on the LO trough} 770 2460 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1060 2420 0 0 {name=RCI model=rppd spiceprefix=X w=1u l=1.8u b=0 m=1 body=VSS}
 C {lab_pin.sym} 1060 2390 0 1 {name=l161 lab=NC}
 C {lab_pin.sym} 1060 2450 0 1 {name=l162 lab=VCAS}
-T {2.2k isolates the line from the diode node} 1090 2460 0 0 0.15 0.15 {}
+T {510 ohm isolates the line from the diode node, low so that Q2 base current at wake-up sags it little} 1090 2460 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1380 2420 0 0 {name=MCF model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 1400 2450 0 1 {name=l163 lab=VCAS}
 C {lab_pin.sym} 1360 2420 0 0 {name=l164 lab=FCB}
