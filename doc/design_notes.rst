@@ -170,21 +170,45 @@ Bench CPU time
 
 CPU time of one run at tt on this machine, schematic netlists:
 
-=============  ===========  ========  =====================================
-Bench          CPU, one run  Budget    Note
-=============  ===========  ========  =====================================
-mixer          51 s          60 s
-headroom       630 s         4 min     over: 530 ns of macro transient, 360
-                                       ns of it with the LO at a 3 ps step
-compression    362 s         5 min     over: eight 12.5 ns runs at 1 ps
-powerdown      8 s           30 s
-wakeup         490 s         3 min     over: 250 ns with the LO at 2 ps
-calcheck       900 s         5 min     over: two codes of 230 ns at 2 ps
-comparator     24 s          10 s      over: a 300-cycle ramp over 24 mV,
-                                       because the detector-like followers
-                                       of the bench add their own mismatch
-noise          3 s           30 s
-=============  ===========  ========  =====================================
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU, one run
+     - Budget
+     - Note
+   * - mixer
+     - 51 s
+     - 60 s
+     - 
+   * - headroom
+     - 630 s
+     - 4 min
+     - over: 530 ns of macro transient, 360 ns of it with the LO at a 3 ps step
+   * - compression
+     - 362 s
+     - 5 min
+     - over: eight 12.5 ns runs at 1 ps
+   * - powerdown
+     - 8 s
+     - 30 s
+     - 
+   * - wakeup
+     - 490 s
+     - 3 min
+     - over: 250 ns with the LO at 2 ps
+   * - calcheck
+     - 1180 s
+     - 5 min
+     - over: two codes of 300 ns at 2 ps; now 230 ns a code, not timed alone
+   * - comparator
+     - 24 s
+     - 10 s
+     - over: a 300-cycle ramp over 24 mV, because the detector-like followers of the bench add their own mismatch
+   * - noise
+     - 3 s
+     - 30 s
+     - 
 
 The macro benches are over their budgets because every run carries the whole
 macro, and tusmix_pwr alone holds 123 MOS devices whose compact models are
@@ -194,6 +218,12 @@ instead of 30 s. A leaner tusmix_pwr is the first thing to try.
 
 Simulation traps
 ----------------
+
+* The operating point failed at the fast corner for one mismatch draw (mixer,
+  fast, sample 4): gmin and source stepping drove the self-heating nodes to NaN.
+  The benches that start with EN high now give `.nodeset` levels for the bias
+  lines, VBIAS, VLOAD, the IF node and Q1's base, and that run converges to
+  10.44 dB.
 
 * `option method=gear` given inside `.control` stopped the mixer transient at its
   first time point (time step too small); the benches use the default

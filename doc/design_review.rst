@@ -26,8 +26,9 @@ signoff/pending.
        DAC only divides them; VCAS follows VBE; LO limited to about 0.37 V
        peak at Q2's base.
      - hbt_vce (headroom, 2.7 V, every corner), project rows if_dc_code0,
-       if_dc_code31, q2_vce_least. Run at tt; corners run in CI. Crossings
-       at 2.3 V not run yet.
+       if_dc_code31, q2_vce_least. Run at every corner: hbt_vce and the IF
+       DC rows met, q2_vce_least 0.34 V at fast (pending). Crossings at
+       2.3 V not run yet.
    * - R2
      - HBTs at 2.7 V in power-down and while EN rises.
      - high
@@ -39,8 +40,10 @@ signoff/pending.
      - high
      - calcheck runs the macro at codes 0 and 31 with CMP against the IF and
        REF amplitudes of the same run.
-     - calibration row (calcheck). Run at tt. The planted fault of swapped
-       comparator inputs is pending.
+     - calibration row (calcheck). Run at every corner: no wrong decision at
+       tt and fast, one at slow, where the range does not straddle the
+       target (pending). The planted fault of swapped comparator inputs is
+       pending.
    * - R4
      - REF 6 dB low if read as a power into a terminated pad.
      - high
@@ -101,8 +104,9 @@ signoff/pending.
      - Detector pair offset about ten times its budget.
      - high
      - Gain ahead of each rectifier.
-     - calibration row, detector_slope row, spread goal (pending). Pair
-       offset measured by the pdet bench, 6.65 mV sigma against 3.6 mV.
+     - calibration row, detector_slope row (pdet bench, fast), spread goal
+       (pending). A 30-sample pdet run at tt during design gave a pair
+       offset of 6.65 mV sigma against 3.6 mV; open.
    * - R15
      - REF level moved with the termination's corner.
      - medium

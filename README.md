@@ -2,7 +2,7 @@
 
 TUSMIX is a 24 GHz receive mixer hard macro on IHP SG13G2 for a duty-cycled
 wireless sensor node. It converts 24 GHz RF with a 21.6 GHz LO to a 2.4 GHz IF
-with about 7 dB of conversion gain, drawing about 12 mW while listening and a few
+with about 8 dB of conversion gain at mid code, drawing about 10.5 mW while listening and a few
 nanoamperes in power-down.
 
 The core is a single-ended npn13G2 cascode mixer. RF drives the base of the
@@ -35,11 +35,36 @@ windows.
 ## Results
 
 All figures come from schematic transistors with estimated wire loads; no block
-is drawn yet, so nothing here is extracted. Each figure names the run that made
-it: `signoff sim signoff/tusmix.toml BENCH --corner tt` (with `--at vdd=2.7` for
-headroom) or `make gainlaw`.
+is drawn yet, so nothing here is extracted. They are from the sign-off run that
+`make check` makes (`signoff run signoff/tusmix.toml`, benches named in the last
+column, at tt, slow and fast), except the gain law, which is from `make gainlaw`.
+The slow corner is ss at 2.3 V and -20 C, the fast corner ff at 2.7 V and 85 C;
+headroom runs at 2.7 V at each.
 
-RESULTS_TABLE
+| Figure | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| Conversion gain before trim, code 16, RF -40 dBm (dB) | at least 5 at tt | 7.98 | | | mixer |
+| Same, over 6 mismatch samples (dB) | at least 0 | 6.30 to 8.73 | 4.08 to 6.64 | 7.81 to 10.67 | mixer, samples |
+| Gain against code, codes 0 to 31 (dB) | | 4.33 to 8.85 | | | make gainlaw |
+| Largest gain step between codes (dB) | at most 0.5 (model) | 0.41 | | | make gainlaw |
+| Input 1 dB compression, code 16 (dBm) | at least -28 at tt | -24.7 | | | compression |
+| Active power, both supplies (mW) | at most 16 at tt | 10.5 | | | mixer |
+| Power-down current, both supplies (uA) | at most 2 at fast | 0.0008 | 0.0001 | 0.061 | powerdown |
+| Highest HBT base in power-down (uV) | at most 0.1 V | 0.02 | 0.007 | 2.0 | powerdown |
+| Wake-up to 2% current and 5 mV IF DC (ns) | at most 200 | 31 | 38 | 26 | wakeup |
+| Highest HBT VCE at 2.7 V (V) | at most 1.5 | 1.34 | 1.40 | 1.31 | headroom |
+| IF node DC at 2.7 V, codes 0 and 31 (V) | 1.05 to 1.45 (plan) | 1.32, 1.21 | 1.36, 1.27 | 1.28, 1.16 | headroom |
+| Wrong comparator decisions, codes 0 and 31 | 0 | 0 | 1 | 0 | calcheck |
+| IF at codes 0 and 31 against REF, -32 dBm (dB) | 1 dB off REF or more | -2.4, +1.6 | -3.7, -0.7 | -1.1, +3.4 | calcheck |
+| LO residue at the IF rectifier (%) | at most 2 (plan) | 0.35 | 0.23 | 0.56 | calcheck |
+| Detector slope at 35.6 mV (mV/dB) | at least 15 at 85 C (plan) | 15.2 | 13.5 | 17.3 | pdet |
+| Comparator offset, sigma of 30 samples (mV) | at most 1 | 0.49 | | | comparator |
+| SSB noise figure, estimate (dB) | at most 14 (stretch) | 14.3 | | | noise |
+| Gain after trim, spread after trim, model error | | not built | | | pending |
+
+The power-down current leaves out the SAR logic, which is not written yet. No
+figure is from an extracted layout yet, including wake-up and gain, which the
+specification asks for on extracted transistors.
 
 The gain law against code at typical is in [doc/gainlaw_tt.md](doc/gainlaw_tt.md)
 and below. Parts of the specification that are not built or not met yet are
