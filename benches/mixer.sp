@@ -32,10 +32,7 @@ x1 vdd vddl 0 rf lo if ref cal clk en c4 c3 c2 c1 c0 cmp tusmix
 rload if 0 200
 cload if 0 150f
 
-* starting levels for the operating point; at the fast corner with some mismatch
-* draws it otherwise fails with the self-heating nodes running away
-.nodeset v(x1.vbias)={vdd-0.02} v(x1.vload)={vdd-0.02} v(x1.vcas)=1.15 v(x1.vbrf)=0.83
-+ v(x1.vbbl)=0.95 v(x1.vbef)=1.45 v(x1.ifn)=1.25 v(x1.rfb)=0.82
+.include benches/active_start.inc
 
 .control
 set wr_singlescale

@@ -57,7 +57,7 @@ headroom runs at 2.7 V at each.
 | Wrong comparator decisions, codes 0 and 31 | 0 | 0 | 1 | 0 | calcheck |
 | IF at codes 0 and 31 against REF, -32 dBm (dB) | 1 dB off REF or more | -2.4, +1.6 | -3.7, -0.7 | -1.1, +3.4 | calcheck |
 | LO residue at the IF rectifier (%) | at most 2 (plan) | 0.35 | 0.23 | 0.56 | calcheck |
-| Detector slope at 35.6 mV (mV/dB) | at least 15 at 85 C (plan) | 15.2 | 13.5 | 17.3 | pdet |
+| Detector slope at 35.6 mV (mV/dB) | at least 15 at 85 C (plan) | 15.2 | 13.5 | 17.3 | pdet (fast in the sign-off run, tt and slow from design runs) |
 | Comparator offset, sigma of 30 samples (mV) | at most 1 | 0.49 | | | comparator |
 | SSB noise figure, estimate (dB) | at most 14 (stretch) | 14.3 | | | noise |
 | Gain after trim, spread after trim, model error | | not built | | | pending |
