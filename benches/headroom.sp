@@ -32,11 +32,11 @@ rload if 0 200
 cload if 0 150f
 
 .control
-save v(x1.ifn) v(x1.pdi) v(x1.pdr) v(x1.vbbl) v(x1.vbdet) v(x1.vbrf) v(x1.xbias.d0) v(x1.xbias.d1) v(x1.xbias.d2) v(x1.xbias.d3) v(x1.xbias.d4) v(x1.xbias.ea) v(x1.xbias.eb) v(x1.xbias.ec) v(x1.xbias.ed0) v(x1.xbias.ed1) v(x1.xbias.ed2) v(x1.xbias.ed3) v(x1.xbias.ed4a) v(x1.xbias.ed4b) v(x1.xbias.edt) v(x1.xbias.ef) v(x1.xbias.em0) v(x1.xbias.em1) v(x1.xbias.nc) v(x1.xbias.nf) v(x1.xbias.nm) v(x1.xcore.c1) v(x1.xcore.e1) v(x1.xcore.eb) v(x1.xifbuf.cf) v(x1.xifbuf.ck) v(x1.xifbuf.ef) v(x1.xifbuf.es) v(x1.xifbuf.esr) v(x1.xifbuf.sb) v(x1.xpdi.ac) v(x1.xpdi.ae) v(x1.xpdi.bc) v(x1.xpdi.be) v(x1.xpdi.rc) v(x1.xpdr.ac) v(x1.xpdr.ae) v(x1.xpdr.bc) v(x1.xpdr.be) v(x1.xpdr.rc) v(x1.ifn) v(x1.xcore.e1)
+save v(x1.ifn) v(x1.pdi) v(x1.pdr) v(x1.vbbl) v(x1.vbdet) v(x1.vbrf) v(x1.xbias.d0) v(x1.xbias.d1) v(x1.xbias.d2) v(x1.xbias.d3) v(x1.xbias.d4) v(x1.xbias.eaa) v(x1.xbias.eab) v(x1.xbias.eb) v(x1.xbias.ec) v(x1.xbias.ed0) v(x1.xbias.ed1) v(x1.xbias.ed2) v(x1.xbias.ed3) v(x1.xbias.ed4a) v(x1.xbias.ed4b) v(x1.xbias.edt) v(x1.xbias.ef) v(x1.xbias.em0) v(x1.xbias.em1) v(x1.xbias.nc) v(x1.xbias.nf) v(x1.xbias.nm) v(x1.xcore.c1) v(x1.xcore.e1a) v(x1.xcore.e1b) v(x1.xcore.e1c) v(x1.xcore.e1d) v(x1.xcore.eba) v(x1.xcore.ebb) v(x1.xcore.ebc) v(x1.xifbuf.cf) v(x1.xifbuf.ck) v(x1.xifbuf.ef) v(x1.xifbuf.es) v(x1.xifbuf.esr) v(x1.xifbuf.sb) v(x1.xpdi.ac) v(x1.xpdi.ae) v(x1.xpdi.bc) v(x1.xpdi.be) v(x1.xpdi.rc) v(x1.xpdr.ac) v(x1.xpdr.ae) v(x1.xpdr.bc) v(x1.xpdr.be) v(x1.xpdr.rc)
 tran 3p 530n 0 3p
 
 * steady states: window name, start, end
-let vce_q1 = v(x1.xcore.c1)-v(x1.xcore.e1)
+let vce_q1 = v(x1.xcore.c1)-v(x1.xcore.e1a)
 let vce_q2 = v(x1.ifn)-v(x1.xcore.c1)
 let vif = v(x1.ifn)
 let ve_q2 = v(x1.xcore.c1)
@@ -57,12 +57,22 @@ meas tran q2_ve_min_lo_on_c0 min ve_q2 from=250n to=270n
 meas tran q2_ve_max_lo_on_c0 max ve_q2 from=250n to=270n
 
 * highest VCE of every HBT over the whole run
-let vce = vecmax(v(x1.xcore.c1)-v(x1.xcore.e1))
-echo "hbt x1.xcore.xq1 $&vce"
+let vce = vecmax(v(x1.xcore.c1)-v(x1.xcore.e1a))
+echo "hbt x1.xcore.xq1a $&vce"
+let vce = vecmax(v(x1.xcore.c1)-v(x1.xcore.e1b))
+echo "hbt x1.xcore.xq1b $&vce"
+let vce = vecmax(v(x1.xcore.c1)-v(x1.xcore.e1c))
+echo "hbt x1.xcore.xq1c $&vce"
+let vce = vecmax(v(x1.xcore.c1)-v(x1.xcore.e1d))
+echo "hbt x1.xcore.xq1d $&vce"
 let vce = vecmax(v(x1.ifn)-v(x1.xcore.c1))
 echo "hbt x1.xcore.xq2 $&vce"
-let vce = vecmax(v(x1.ifn)-v(x1.xcore.eb))
-echo "hbt x1.xcore.xqb $&vce"
+let vce = vecmax(v(x1.ifn)-v(x1.xcore.eba))
+echo "hbt x1.xcore.xqba $&vce"
+let vce = vecmax(v(x1.ifn)-v(x1.xcore.ebb))
+echo "hbt x1.xcore.xqbb $&vce"
+let vce = vecmax(v(x1.ifn)-v(x1.xcore.ebc))
+echo "hbt x1.xcore.xqbc $&vce"
 let vce = vecmax(v(x1.xifbuf.cf)-v(x1.xifbuf.ef))
 echo "hbt x1.xifbuf.xqf $&vce"
 let vce = vecmax(v(x1.xifbuf.ck)-v(x1.xifbuf.cf))
@@ -71,8 +81,10 @@ let vce = vecmax(v(x1.xifbuf.sb)-v(x1.xifbuf.esr))
 echo "hbt x1.xifbuf.xqsr $&vce"
 let vce = vecmax(v(x1.xifbuf.ef)-v(x1.xifbuf.es))
 echo "hbt x1.xifbuf.xqs $&vce"
-let vce = vecmax(v(x1.vbrf)-v(x1.xbias.ea))
-echo "hbt x1.xbias.xqa $&vce"
+let vce = vecmax(v(x1.vbrf)-v(x1.xbias.eaa))
+echo "hbt x1.xbias.xqaa $&vce"
+let vce = vecmax(v(x1.vbrf)-v(x1.xbias.eab))
+echo "hbt x1.xbias.xqab $&vce"
 let vce = vecmax(v(x1.vbbl)-v(x1.xbias.eb))
 echo "hbt x1.xbias.xqb $&vce"
 let vce = vecmax(v(x1.xbias.nm)-v(x1.xbias.em0))

@@ -1,5 +1,6 @@
 mixer: whole macro, RF -40 dBm at 24 GHz, LO 0 dBm at 21.6 GHz, CAL low
-.param code=16 prf=-40 plo=0
+.param code=16 prf=-40 plo=0 tmax=1p
+.csparam tmax={tmax}
 .param vrf={sqrt(8*50*1e-3*10**(prf/10))} vlo={sqrt(8*50*1e-3*10**(plo/10))}
 .include spice/tusmix.spice
 
@@ -37,10 +38,10 @@ cload if 0 150f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(if) v(vdd) v(vddl) i(vdd) i(vddl) @q.x1.xcore.xq1.qnpn13g2[ic] @q.x1.xbias.xqa.qnpn13g2[ic]
-tran 1p 12.5n 0 1p
-let iq1 = @q.x1.xcore.xq1.qnpn13g2[ic]
-let iqa = @q.x1.xbias.xqa.qnpn13g2[ic]
+save v(if) v(vdd) v(vddl) i(vdd) i(vddl) @q.x1.xcore.xq1a.qnpn13g2[ic] @q.x1.xcore.xq1b.qnpn13g2[ic] @q.x1.xcore.xq1c.qnpn13g2[ic] @q.x1.xcore.xq1d.qnpn13g2[ic] @q.x1.xbias.xqaa.qnpn13g2[ic] @q.x1.xbias.xqab.qnpn13g2[ic]
+tran $&tmax 12.5n 0 $&tmax
+let iq1 = @q.x1.xcore.xq1a.qnpn13g2[ic] + @q.x1.xcore.xq1b.qnpn13g2[ic] + @q.x1.xcore.xq1c.qnpn13g2[ic] + @q.x1.xcore.xq1d.qnpn13g2[ic]
+let iqa = @q.x1.xbias.xqaa.qnpn13g2[ic] + @q.x1.xbias.xqab.qnpn13g2[ic]
 wrdata mixer.txt v(if) v(vdd) v(vddl) i(vdd) i(vddl) iq1 iqa
 .endc
 .end

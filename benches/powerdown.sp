@@ -1,12 +1,12 @@
-powerdown: EN low with LO, RF and CLK off, VDDL present
+powerdown: EN falls from active with LO, RF and CLK off, VDDL present
 .include spice/tusmix.spice
 
 * supplies
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 
-* logic inputs at rest, code at its reset value 16
-ven en 0 0
+* EN falls at 20 ns, code at its reset value 16
+ven en 0 pwl(0 {vddl} 20n {vddl} 20.1n 0)
 vcal cal 0 0
 vc4 c4 0 {vddl}
 vc3 c3 0 0
@@ -28,25 +28,60 @@ x1 vdd vddl 0 rf lo if ref cal clk en c4 c3 c2 c1 c0 cmp tusmix
 rload if 0 200
 cload if 0 150f
 
+.include benches/active_start.inc
+
 .control
-tran 0.1n 300n
-meas tran i_vdd avg i(vdd) from=200n to=300n
-meas tran i_vddl avg i(vddl) from=200n to=300n
+* Gear keeps the supply currents free of the trapezoidal rule's ringing on the decoupling.
+.options method=gear
+save v(en) v(vdd) v(vddl) v(x1.vload) i(vdd) i(vddl) v(x1.vbrf) v(x1.vbbl) v(x1.vcas) v(x1.vbef)
++ v(x1.rfb) v(x1.vbdet) v(x1.xbias.nc) v(x1.xbias.nf) v(x1.xbias.nm) v(x1.xcore.b2) v(x1.xcore.bb)
++ v(x1.xifbuf.bf) v(x1.xifbuf.sb) v(x1.xifbuf.vk) v(x1.xpdi.ab) v(x1.xpdi.bb) v(x1.xpdi.rb)
++ v(x1.xpdr.ab) v(x1.xpdr.bb) v(x1.xpdr.rb)
+tran 0.1n 320n 0 0.5n
+
+* active before EN falls
+meas tran vdd_on find v(vdd) at=10n
+meas tran vddl_on find v(vddl) at=10n
+meas tran vload_start find v(x1.vload) at=10n
+let half_l = 0.5 * vddl_on
+meas tran en_fall when v(en)=$&half_l fall=1
+
+* bias lines below 0.1 V for good
+let t_lines_low_ns = 0
+foreach line x1.vbrf x1.vbbl x1.vcas x1.vbef
+  meas tran line_low when v($line)=0.1 fall=last
+  let t_line = (line_low - en_fall) * 1e9
+  if t_line > t_lines_low_ns
+    let t_lines_low_ns = t_line
+  end
+end
+
+* currents from 150 ns after EN falls
+meas tran i_vdd avg i(vdd) from=170n to=320n
+meas tran i_vddl avg i(vddl) from=170n to=320n
 let idd_vdd_ua = -i_vdd*1e6
 let idd_vddl_ua = -i_vddl*1e6
 let idd_ua = idd_vdd_ua + idd_vddl_ua
-echo "idd_ua = $&idd_ua"
-echo "idd_vdd_ua = $&idd_vdd_ua"
-echo "idd_vddl_ua = $&idd_vddl_ua"
 
-* highest base of every HBT over the last 100 ns
+* highest base of every HBT from 50 ns after EN falls
 let vb_max_v = -1
 foreach base x1.rfb x1.vbbl x1.vbdet x1.vbrf x1.xbias.nc x1.xbias.nf x1.xbias.nm x1.xcore.b2 x1.xcore.bb x1.xifbuf.bf x1.xifbuf.sb x1.xifbuf.vk x1.xpdi.ab x1.xpdi.bb x1.xpdi.rb x1.xpdr.ab x1.xpdr.bb x1.xpdr.rb
-  meas tran vb max v($base) from=200n to=300n
+  meas tran vb max v($base) from=70n to=320n
   if vb > vb_max_v
     let vb_max_v = vb
   end
 end
-echo "vb_max_v = $&vb_max_v"
+
+* A start that was not active proves nothing about the pull-downs, so print no figure then.
+let active_min = 0.9 * vdd_on
+if vload_start > active_min
+  echo "idd_ua = $&idd_ua"
+  echo "idd_vdd_ua = $&idd_vdd_ua"
+  echo "idd_vddl_ua = $&idd_vddl_ua"
+  echo "vb_max_v = $&vb_max_v"
+  echo "t_lines_low_ns = $&t_lines_low_ns"
+else
+  echo "the macro did not start active: VLOAD at $&vload_start V"
+end
 .endc
 .end
