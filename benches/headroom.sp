@@ -32,7 +32,7 @@ rload if 0 200
 cload if 0 150f
 
 .control
-save v(x1.ifn) v(x1.pdi) v(x1.pdr) v(x1.vbbl) v(x1.vbdet) v(x1.vbrf) v(x1.xbias.d0) v(x1.xbias.d1) v(x1.xbias.d2) v(x1.xbias.d3) v(x1.xbias.d4) v(x1.xbias.eaa) v(x1.xbias.eab) v(x1.xbias.eb) v(x1.xbias.ec) v(x1.xbias.ed0) v(x1.xbias.ed1) v(x1.xbias.ed2) v(x1.xbias.ed3) v(x1.xbias.ed4a) v(x1.xbias.ed4b) v(x1.xbias.edt) v(x1.xbias.ef) v(x1.xbias.em0) v(x1.xbias.em1) v(x1.xbias.nc) v(x1.xbias.nf) v(x1.xbias.nm) v(x1.xcore.c1) v(x1.xcore.e1a) v(x1.xcore.e1b) v(x1.xcore.e1c) v(x1.xcore.e1d) v(x1.xcore.eba) v(x1.xcore.ebb) v(x1.xcore.ebc) v(x1.xifbuf.cf) v(x1.xifbuf.ck) v(x1.xifbuf.ef) v(x1.xifbuf.es) v(x1.xifbuf.esr) v(x1.xifbuf.sb) v(x1.xpdi.ac) v(x1.xpdi.ae) v(x1.xpdi.bc) v(x1.xpdi.be) v(x1.xpdi.rc) v(x1.xpdr.ac) v(x1.xpdr.ae) v(x1.xpdr.bc) v(x1.xpdr.be) v(x1.xpdr.rc)
+save v(x1.ifn) v(x1.pdi) v(x1.pdr) v(x1.vbbl) v(x1.vbdet) v(x1.vbrf) v(x1.xbias.d0) v(x1.xbias.d1) v(x1.xbias.d2) v(x1.xbias.d3) v(x1.xbias.d4) v(x1.xbias.eaa) v(x1.xbias.eab) v(x1.xbias.eb) v(x1.xbias.ec) v(x1.xbias.ed0) v(x1.xbias.ed1) v(x1.xbias.ed2) v(x1.xbias.ed3) v(x1.xbias.ed4a) v(x1.xbias.ed4b) v(x1.xbias.edt) v(x1.xbias.ef) v(x1.xbias.em0) v(x1.xbias.em1) v(x1.xbias.nc) v(x1.xbias.nf) v(x1.xbias.nm) v(x1.xcore.c1) v(x1.xcore.cb) v(x1.xcore.e1a) v(x1.xcore.e1b) v(x1.xcore.e1c) v(x1.xcore.e1d) v(x1.xcore.eba) v(x1.xcore.ebb) v(x1.xcore.ebc) v(x1.xifbuf.cf) v(x1.xifbuf.ck) v(x1.xifbuf.ef) v(x1.xifbuf.es) v(x1.xifbuf.esr) v(x1.xifbuf.sb) v(x1.xpdi.ac) v(x1.xpdi.ae) v(x1.xpdi.bc) v(x1.xpdi.be) v(x1.xpdi.rc) v(x1.xpdr.ac) v(x1.xpdr.ae) v(x1.xpdr.bc) v(x1.xpdr.be) v(x1.xpdr.rc)
 tran 3p 530n 0 3p
 
 * steady states: window name, start, end
@@ -48,6 +48,7 @@ meas tran vif_dc_lo_on_c31 avg vif from=190n to=210n
 meas tran vif_dc_lo_on_c0 avg vif from=250n to=270n
 meas tran vif_dc_cal_c0 avg vif from=310n to=330n
 meas tran q1_vce_min_lo_on_c31 min vce_q1 from=190n to=210n
+meas tran q1_ve_dc_lo_on_c31 avg v(x1.xcore.e1a) from=190n to=210n
 meas tran q1_vce_min_lo_on_c0 min vce_q1 from=250n to=270n
 meas tran q2_vce_min_lo_off_c0 min vce_q2 from=90n to=110n
 meas tran q2_vce_min_lo_off_c31 min vce_q2 from=150n to=170n
@@ -67,11 +68,11 @@ let vce = vecmax(v(x1.xcore.c1)-v(x1.xcore.e1d))
 echo "hbt x1.xcore.xq1d $&vce"
 let vce = vecmax(v(x1.ifn)-v(x1.xcore.c1))
 echo "hbt x1.xcore.xq2 $&vce"
-let vce = vecmax(v(x1.ifn)-v(x1.xcore.eba))
+let vce = vecmax(v(x1.xcore.cb)-v(x1.xcore.eba))
 echo "hbt x1.xcore.xqba $&vce"
-let vce = vecmax(v(x1.ifn)-v(x1.xcore.ebb))
+let vce = vecmax(v(x1.xcore.cb)-v(x1.xcore.ebb))
 echo "hbt x1.xcore.xqbb $&vce"
-let vce = vecmax(v(x1.ifn)-v(x1.xcore.ebc))
+let vce = vecmax(v(x1.xcore.cb)-v(x1.xcore.ebc))
 echo "hbt x1.xcore.xqbc $&vce"
 let vce = vecmax(v(x1.xifbuf.cf)-v(x1.xifbuf.ef))
 echo "hbt x1.xifbuf.xqf $&vce"

@@ -103,7 +103,7 @@ C {lab_pin.sym} 420 1030 0 1 {name=l22 lab=VSS}
 T {60 fF shunts the chopped LO current, 1.1 kohm at the 2.4 GHz IF} 450 1040 0 0 0.15 0.15 {}
 T {bleeder} 0 1170 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 100 1260 0 0 {name=QBA model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 120 1230 0 1 {name=l200 lab=IFN}
+C {lab_pin.sym} 120 1230 0 1 {name=l200 lab=CB}
 C {lab_pin.sym} 80 1260 0 0 {name=l201 lab=BB}
 C {lab_pin.sym} 120 1290 0 1 {name=l202 lab=EBA}
 C {lab_pin.sym} 120 1260 0 1 {name=l203 lab=VSS}
@@ -113,7 +113,7 @@ C {lab_pin.sym} 420 1230 0 1 {name=l204 lab=EBA}
 C {lab_pin.sym} 420 1290 0 1 {name=l205 lab=VSS}
 T {about 460 ohm, 0.1 to 0.3 V drop for matching and low shot noise at the IF node} 450 1300 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 100 1380 0 0 {name=QBB model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 120 1350 0 1 {name=l206 lab=IFN}
+C {lab_pin.sym} 120 1350 0 1 {name=l206 lab=CB}
 C {lab_pin.sym} 80 1380 0 0 {name=l207 lab=BB}
 C {lab_pin.sym} 120 1410 0 1 {name=l208 lab=EBB}
 C {lab_pin.sym} 120 1380 0 1 {name=l209 lab=VSS}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 420 1350 0 1 {name=l210 lab=EBB}
 C {lab_pin.sym} 420 1410 0 1 {name=l211 lab=VSS}
 T {as RBEA} 450 1420 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 100 1500 0 0 {name=QBC model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 120 1470 0 1 {name=l212 lab=IFN}
+C {lab_pin.sym} 120 1470 0 1 {name=l212 lab=CB}
 C {lab_pin.sym} 80 1500 0 0 {name=l213 lab=BB}
 C {lab_pin.sym} 120 1530 0 1 {name=l214 lab=EBC}
 C {lab_pin.sym} 120 1500 0 1 {name=l215 lab=VSS}
@@ -136,6 +136,10 @@ C {sg13g2_pr/rppd.sym} 740 1260 0 0 {name=RBB model=rppd spiceprefix=X w=0.5u l=
 C {lab_pin.sym} 740 1230 0 1 {name=l218 lab=VBBL}
 C {lab_pin.sym} 740 1290 0 1 {name=l219 lab=BB}
 T {2.2k base feed from VBBL} 770 1300 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1060 1260 0 0 {name=RBC model=rppd spiceprefix=X w=1u l=2.3u b=0 m=1 body=VSS}
+C {lab_pin.sym} 1060 1230 0 1 {name=l290 lab=IFN}
+C {lab_pin.sym} 1060 1290 0 1 {name=l291 lab=CB}
+T {600 ohm drops 0.1 V at code 31, so the bleeder stays under 1.4 V when the LO is absent and the IF node rises} 1090 1300 0 0 0.15 0.15 {}
 T {wire loads} 0 1690 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 100 1780 0 0 {name=CW1 model=cap_cmim spiceprefix=X w=2u l=2u m=1}
 C {lab_pin.sym} 100 1750 0 1 {name=l31 lab=IFN}
