@@ -16,7 +16,7 @@ build/spice/%.spice: xschem/%.sch xschem/xschemrc
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test check signoff main gainlaw clean
+.PHONY: all test check signoff main gainlaw gainlaw-corners convergence crossings clean
 all: netlists
 
 test: netlists
@@ -32,6 +32,21 @@ signoff: netlists
 # gain against code with the LO on, at typical; recorded in doc/gainlaw.*
 gainlaw: netlists
 	python3 -m tusmix.gainlaw --corner tt --out doc
+
+# the law at slow and fast, and at tt with the input inductor at 80% and 120%, on the signal path alone
+gainlaw-corners: netlists
+	python3 -m tusmix.gainlaw --bench core --corner slow --out doc
+	python3 -m tusmix.gainlaw --bench core --corner fast --out doc
+	python3 -m tusmix.gainlaw --bench core --corner tt --lscale 0.8 --out doc
+	python3 -m tusmix.gainlaw --bench core --corner tt --lscale 1.2 --out doc
+
+# mixer gain at codes 0 and 31 against the maximum time step, 0.25 ps as the reference
+convergence: netlists
+	python3 -m tusmix.convergence --corner tt --out doc
+
+# each block's shortest bench at the crossings of the corner ranges
+crossings: netlists
+	python3 -m tusmix.crossings --out doc/crossings.rst
 
 clean:
 	rm -rf build

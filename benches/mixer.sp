@@ -1,5 +1,5 @@
 mixer: whole macro, RF -40 dBm at 24 GHz, LO 0 dBm at 21.6 GHz, CAL low
-.param code=16 prf=-40 plo=0 tmax=1p
+.param code=16 prf=-40 plo=0 tmax=0.4p
 .csparam tmax={tmax}
 .param vrf={sqrt(8*50*1e-3*10**(prf/10))} vlo={sqrt(8*50*1e-3*10**(plo/10))}
 .include spice/tusmix.spice
@@ -38,10 +38,13 @@ cload if 0 150f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(if) v(vdd) v(vddl) i(vdd) i(vddl) @q.x1.xcore.xq1a.qnpn13g2[ic] @q.x1.xcore.xq1b.qnpn13g2[ic] @q.x1.xcore.xq1c.qnpn13g2[ic] @q.x1.xcore.xq1d.qnpn13g2[ic] @q.x1.xbias.xqaa.qnpn13g2[ic] @q.x1.xbias.xqab.qnpn13g2[ic]
+save v(if) v(vdd) v(vddl) i(vdd) i(vddl) @q.x1.xcore.xq1a.qnpn13g2[ic] @q.x1.xcore.xq1b.qnpn13g2[ic] @q.x1.xcore.xq1c.qnpn13g2[ic] @q.x1.xcore.xq1d.qnpn13g2[ic] @q.x1.xbias.xqaa.qnpn13g2[ic] @q.x1.xbias.xqab.qnpn13g2[ic] @q.x1.xcore.xq2.qnpn13g2[ic] @q.x1.xcore.xqba.qnpn13g2[ic] @q.x1.xcore.xqbb.qnpn13g2[ic] @q.x1.xcore.xqbc.qnpn13g2[ic] @q.x1.xifbuf.xqk.qnpn13g2[ic] @q.x1.xifbuf.xqsr.qnpn13g2[ic] v(x1.ifn)
 tran $&tmax 12.5n 0 $&tmax
 let iq1 = @q.x1.xcore.xq1a.qnpn13g2[ic] + @q.x1.xcore.xq1b.qnpn13g2[ic] + @q.x1.xcore.xq1c.qnpn13g2[ic] + @q.x1.xcore.xq1d.qnpn13g2[ic]
 let iqa = @q.x1.xbias.xqaa.qnpn13g2[ic] + @q.x1.xbias.xqab.qnpn13g2[ic]
-wrdata mixer.txt v(if) v(vdd) v(vddl) i(vdd) i(vddl) iq1 iqa
+let iload = @q.x1.xcore.xq2.qnpn13g2[ic] + @q.x1.xcore.xqba.qnpn13g2[ic] + @q.x1.xcore.xqbb.qnpn13g2[ic] + @q.x1.xcore.xqbc.qnpn13g2[ic]
+let ifollow = @q.x1.xifbuf.xqk.qnpn13g2[ic] + @q.x1.xifbuf.xqsr.qnpn13g2[ic]
+let vifn = v(x1.ifn)
+wrdata mixer.txt v(if) v(vdd) v(vddl) i(vdd) i(vddl) iq1 iqa iload ifollow vifn
 .endc
 .end

@@ -5,6 +5,81 @@ Each entry is a failure met while designing, with its cause and the fix that is
 now in the schematics. Figures name the run that gave them; all of them come
 from schematic transistors (no layout exists yet).
 
+Corners and mismatch
+--------------------
+
+The runs named "signal path" below used a deck with rf_match, tusmix_core,
+tusmix_ifbuf and tusmix_bias alone, with VBIAS, VLOAD and FCB on VDD and the
+detectors off. Its circuit is benches/core.sp; the scratch variants with
+private model copies or swept sizes were run outside the project and are not
+kept. It reads about 0.2 dB above the whole macro.
+
+**The HBT corner moved the gain by 2 dB each way at the same current.** Whole
+macro runs at tt with one VBIC corner factor set to its wcs value at a time gave
+6.88 dB for RE alone against 7.98 dB, and 7.72 (CJC), 7.78 (IS), 7.87 (IBEI and
+RCX), 7.91 (CJE and RBX) and 7.92 dB (TF); the sum, -1.98 dB, is the wcs corner.
+On the signal path, a private copy of the npn13G2 model with the wcs or bcs
+factors built in, given to one group of devices at a time, moved the gain by
+-1.55 and +1.40 dB for Q1 alone (its LO-on current by -13% and +11%), and by
+0.3 dB or less for Q2, the bleeder, the follower or the bias devices. Q1 was a
+single Nx=2 device whose internal emitter resistance (14 ohm) was a large part
+of the whole emitter path. Q1 is now four Nx=2 instances (3.6 ohm together),
+each with its own 285 ohm rsil DC emitter resistor bypassed by 0.49 pF, and
+its reference QA two such instances, so the mirror is 2:1 by instance count.
+
+**Mismatch moved the gain by 2.4 dB at tt.** The same change fixed it: over six
+samples per corner the signal path at code 16 spans 6.67 to 8.92 dB over tt,
+slow and fast with the first resized design, against 4.08 to 10.67 dB for the
+first cut on the whole macro.
+
+**With Q1's emitters bypassed its LO-on current rose above the programmed
+current, and the IF node fell to 0.8 V.** Bypassing the emitters at 24 GHz
+also bypasses them at 21.6 GHz, so the LO that reaches Q1's base rectifies
+more. The LO-on current is now 1.3 to 1.6 times the programmed one. The bleeder
+is three Nx=1 instances mirrored at about 2.6 from its reference (REB 390 ohm
+against 460 ohm in each leg), chosen from LO-on runs so that the load current
+stays within about 5% over the codes.
+
+**The gain stops rising with current above about 0.8 mA.** On the signal path
+at tt the gain rose from 6.2 dB at 0.24 mA to 12.0 dB at 0.76 mA and only to
+12.5 dB at 1.16 mA (scratch runs with a larger Q2). The codes are therefore
+placed at 0.28 to 0.85 mA programmed (0.4 to 1.1 mA with the LO on), where the
+law still rises. RA sets the top (560 um of rsil), RM the span (1480 um).
+
+**A cascoded bleeder halved the trim range.** A cascode on VCAS over the bleeder
+raised the gain at tt by 2.7 dB at code 0 and by 1.4 dB at code 31, so the law
+ran only from 8.4 to 11.1 dB. The bleeder's own collector loads the IF node in
+proportion to its current, which falls as the code rises, so that loading is
+part of the trim law. The bleeder is not cascoded.
+
+**With the LO absent, the bleeder saw 1.55 V.** A fresh review of the revised
+plan showed it (case R36 of the design review): without the LO, Q1 falls back
+to its programmed current, the IF node rises by about 0.27 V, and at code 31
+the bleeder's emitters sit only 20 to 30 mV above VSS. The signal path at ss,
+-20 C and 2.7 V with the LO off gave 1.58 V on the IF node. A 600 ohm rppd
+resistor now feeds the three bleeder collectors together. It drops 0.1 V at
+code 31 and 0.6 V at code 0, where the IF node is lower, and the bleeder's
+collector-emitter voltage in that case came to 1.40 V in the same scratch run.
+The headroom bench runs codes 0 and 31 with the LO off at 2.7 V.
+
+**A temperature-proportional reference was tried and not adopted.** A Widlar
+cell (a supply-fed diode against a larger device with an emitter resistor,
+mirrored by sg13_hv_pmos devices into VBRF and the DAC master, and a fixed sink
+on VBBL so that RB still set the load current) was built on the signal path.
+With an rsil emitter resistor the gain at code 16 still fell from 9.44 dB at
+-20 C to 7.05 dB at 85 C, with an rppd one from 9.13 to 7.34 dB, because at a
+fixed Q1 current the gain itself falls by about 1.8 dB over that range. It cut
+the temperature term from about 3 dB to 1.8 dB but widened the spread at the
+locked corners from 7.4 to 8.7 dB to 7.1 to 9.0 dB (no mismatch), because the
+cold slow corner and the hot fast corner partly cancel the HBT corner, and it
+would have added a PMOS mirror with about 0.1 V of spare headroom at 2.3 V. The
+temperature term therefore stays, and the crossings are recorded in
+doc/crossings.rst.
+
+**VCAS hardly matters now.** Changing its emitter resistor from 900 to 520 or
+1320 ohm moved the gain by 0.1 dB at tt, -20 C and 85 C (signal path), because
+Q1's DC emitter drop no longer lets the LO drive it deep into saturation.
+
 Mixer core
 ----------
 

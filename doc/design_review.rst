@@ -178,3 +178,92 @@ signoff/pending.
        codes 0 and 31 and EN rising before the LO, and the follower got a
        collector cascode after a step with the LO off cut it off.
      - hbt_vce. Run at tt.
+   * - R23
+     - Before trim the gain at code 16 spanned 4.08 to 10.67 dB over three
+       corners and six samples, against a 4.52 dB law at tt; at slow code 31
+       left the IF 0.66 dB below REF.
+     - high
+     - Q1 mirror rebuilt (R24), codes placed where the law rises steeply,
+       bleeder collector resistor (R36). The signal path alone now spans
+       6.7 to 8.9 dB over the same corners and samples.
+     - untrimmed_low, untrimmed_high, goal untrimmed_spread_db,
+       calibration, make gainlaw-corners.
+   * - R24
+     - Q1 and QA were nearly undegenerated single instances; Q1's LO-on
+       current ran from 0.63 to 0.92 mA over six samples.
+     - high
+     - Q1 is four Nx=2 instances, QA two, each with its own 285 ohm rsil
+       emitter resistor, bypassed at Q1 by 0.49 pF for 24 GHz.
+     - untrimmed_low and untrimmed_high with six samples.
+   * - R25
+     - The gain falls 2.8 dB from -20 to 85 C; the HBT corner moves it by
+       2 dB each way.
+     - high
+     - The HBT term was traced to Q1 alone and cut by the four-instance
+       mirror. A Widlar reference with an rppd emitter resistor and a PMOS
+       mirror was tried and not adopted: it halved the temperature term but
+       widened the spread at the locked corners (design notes). The
+       temperature term stays, and the crossings are recorded.
+     - make crossings (doc/crossings.rst), listed in signoff/pending.
+   * - R26
+     - Gain figures moved with the time step (0.26 dB between 0.5 and 1 ps).
+     - medium
+     - Convergence table from the macro at codes 0 and 31; the mixer and
+       signal-path benches use a step within 0.1 dB of a 0.25 ps run;
+       calcheck keeps 2 ps, whose error is under its 1 dB margin.
+     - make convergence (doc/convergence_tt.md), design notes.
+   * - R27
+     - The macro benches cost two to four times their CPU budgets.
+     - medium
+     - tusmix_pwr cut from 123 to 44 MOS devices; polarity bench for the
+       comparator fault; CPU table in the design notes.
+     - CI time, CPU table.
+   * - R28
+     - The detector pair offset was 6.65 mV sigma against 3.6 mV.
+     - medium
+     - See the design notes for the detector.
+     - detector_offset row with 30 samples.
+   * - R29
+     - Active power 10.5 mW against the product's 8 mW.
+     - low
+     - Lower Q1 and load currents with the new range; table of where the
+       current goes in the design notes.
+     - power_active, mixer figures load_ma and follower_ma.
+   * - R30
+     - Block notes named signoff/dev.toml, which does not exist;
+       tusmix/detector.py repeated tusmix/measure.py.
+     - low
+     - Notes name `signoff sim signoff/tusmix.toml BENCH`; the detector
+       measurements were folded into tusmix/measure.py.
+     - Reading, unit tests.
+   * - R31
+     - A temperature-proportional load current would move the IF node out
+       of its window.
+     - high
+     - No temperature-proportional current is used; the load current still
+       follows the supply through the rsil feeds.
+     - if_dc rows, make crossings.
+   * - R32
+     - A self-biased reference might not have started when the load header
+       closes.
+     - high
+     - No self-biased reference is used, so no start-up applies.
+     - none needed.
+   * - R33
+     - Q1's DC emitter drop deepens the LO-driven saturation.
+     - medium
+     - The drop is 18 to 60 mV programmed (28 to 80 mV with the LO on), and
+       Q1's emitter level is printed by the headroom bench
+       (q1_ve_dc_lo_on_c31).
+     - headroom, gain law at the corners.
+   * - R34
+     - A single-pair temperature reference misses the mirrors' matching.
+     - medium
+     - Not applicable, no such reference is used.
+     - none needed.
+   * - R35
+     - A converged step and the CPU ceiling do not fit a 30-minute run.
+     - medium
+     - Converged step only where a figure needs it (mixer, signal path);
+       calcheck and headroom keep their coarser steps with the error stated.
+     - CI time, CPU table.

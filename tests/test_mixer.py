@@ -22,6 +22,9 @@ def table(if_amplitude, growth=0.0):
         "i(vddl)": np.full_like(time, -10e-6),
         "iq1": 1e-3 + 0.5e-3 * np.sin(2 * math.pi * LO_HZ * time),
         "iqa": np.full_like(time, 0.6e-3),
+        "iload": np.full_like(time, 1.3e-3) + 0.2e-3 * np.sin(2 * math.pi * LO_HZ * time),
+        "ifollow": np.full_like(time, 1.1e-3),
+        "vifn": np.full_like(time, 1.2) + 0.08 * np.sin(2 * math.pi * LO_HZ * time),
     }
 
 
@@ -31,6 +34,9 @@ def test_known_gain_power_and_currents():
     assert figures["power_mw"] == pytest.approx(2.5 * 4 + 1.2 * 0.01, rel=1e-3)
     assert figures["iq1_ma"] == pytest.approx(1.0, rel=1e-3)
     assert figures["iq1_programmed_ma"] == pytest.approx(1.2, rel=1e-3)
+    assert figures["load_ma"] == pytest.approx(1.3, rel=1e-3)
+    assert figures["follower_ma"] == pytest.approx(1.1, rel=1e-3)
+    assert figures["ifn_dc_v"] == pytest.approx(1.2, rel=1e-3)
 
 
 def test_unsettled_amplitude_fails():

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 CODES = range(32)
-LINE = re.compile(r"^mixer (\S+) code=(\d+)(?:\.0)?: (.*)$")
+LINE = re.compile(r"^(?:mixer|core) (\S+) code=(\d+)(?:\.0)?(?: \S+=\S+)*: (.*)$")
 
 
 def parse(output):
@@ -34,18 +34,20 @@ def check(law):
     return sign, max(abs(step) for step in steps), reversals
 
 
-def write(law, corner, out):
+def write(law, corner, out, name=None, title=None):
+    name = name or corner
+    title = title or corner
     sign, step, reversals = check(law)
     rows = ["| code | gain (dB) | Q1 LO-on (mA) | Q1 programmed (mA) | power (mW) |", "|---|---|---|---|---|"]
     for code in CODES:
         figures = law[code]
         rows.append(f"| {code} | {figures['gain_db']:.2f} | {figures['iq1_ma']:.3f} | "
                     f"{figures['iq1_programmed_ma']:.3f} | {figures['power_mw']:.2f} |")
-    summary = (f"Gain law at {corner}, schematic transistors, LO on, RF -40 dBm: "
+    summary = (f"Gain law at {title}, schematic transistors, LO on, RF -40 dBm: "
                f"{'rising' if sign > 0 else 'falling'} with code, range "
                f"{law[31]['gain_db'] - law[0]['gain_db']:+.2f} dB, largest step {step:.3f} dB, "
                f"reversals {reversals or 'none'}.")
-    (out / f"gainlaw_{corner}.md").write_text(summary + "\n\n" + "\n".join(rows) + "\n")
+    (out / f"gainlaw_{name}.md").write_text(summary + "\n\n" + "\n".join(rows) + "\n")
 
     import matplotlib
     matplotlib.use("Agg")
@@ -54,10 +56,10 @@ def write(law, corner, out):
     axis.plot(list(CODES), [law[code]["gain_db"] for code in CODES], "o-", markersize=3)
     axis.set_xlabel("trim code")
     axis.set_ylabel("conversion gain (dB)")
-    axis.set_title(f"Gain law, {corner}, schematic, LO 0 dBm", fontsize=9)
+    axis.set_title(f"Gain law, {title}, schematic, LO 0 dBm", fontsize=9)
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
-    figure.savefig(out / f"gainlaw_{corner}.png")
+    figure.savefig(out / f"gainlaw_{name}.png")
     return summary, reversals
 
 
@@ -66,16 +68,25 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default="doc")
     parser.add_argument("--jobs", default="4")
+    parser.add_argument("--bench", default="mixer", choices=["mixer", "core"])
+    parser.add_argument("--lscale", default=None, help="input inductor against its drawn value, core bench only")
     args = parser.parse_args()
     codes = ",".join(str(code) for code in CODES)
-    run = subprocess.run(["signoff", "sim", "signoff/tusmix.toml", "mixer", "--corner", args.corner,
-                          "--samples", "0", "-j", args.jobs, "--at", f"code={codes}"],
-                         capture_output=True, text=True)
+    command = ["signoff", "sim", "signoff/tusmix.toml", args.bench, "--corner", args.corner,
+               "--samples", "0", "-j", args.jobs, "--at", f"code={codes}"]
+    name, title = args.corner, args.corner
+    if args.lscale:
+        command += ["--at", f"lscale={args.lscale}"]
+        name = f"{args.corner}_l{round(float(args.lscale) * 100)}"
+        title = f"{args.corner}, input inductor at {round(float(args.lscale) * 100)}%"
+    if args.bench == "core":
+        title += ", signal path alone"
+    run = subprocess.run(command, capture_output=True, text=True)
     print(run.stdout, end="")
     # signoff sim also exits non-zero when a code misses the typical gain row,
     # which the low codes do by design; a failed run shows up as a missing code
     try:
-        summary, reversals = write(parse(run.stdout), args.corner, Path(args.out))
+        summary, reversals = write(parse(run.stdout), args.corner, Path(args.out), name, title)
     except (ValueError, KeyError) as error:
         print(run.stderr, file=sys.stderr)
         print(f"gainlaw: {error}", file=sys.stderr)

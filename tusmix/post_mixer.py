@@ -30,11 +30,14 @@ def measure(table):
         "power_mw": power * 1e3,
         "iq1_ma": period_average(time, table["iq1"], IF_HZ, PERIODS) * 1e3,
         "iq1_programmed_ma": 2 * period_average(time, table["iqa"], IF_HZ, PERIODS) * 1e3,
+        "load_ma": period_average(time, table["iload"], IF_HZ, PERIODS) * 1e3,
+        "follower_ma": period_average(time, table["ifollow"], IF_HZ, PERIODS) * 1e3,
+        "ifn_dc_v": period_average(time, table["vifn"], IF_HZ, PERIODS),
     }
 
 
 def main():
-    columns = ["time", "v(if)", "v(vdd)", "v(vddl)", "i(vdd)", "i(vddl)", "iq1", "iqa"]
+    columns = ["time", "v(if)", "v(vdd)", "v(vddl)", "i(vdd)", "i(vddl)", "iq1", "iqa", "iload", "ifollow", "vifn"]
     return report("post_mixer", lambda: measure(read_table(run_dir() / "mixer.txt", columns)),
                   (WaveformError, MeasureError))
 
