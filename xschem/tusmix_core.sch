@@ -140,16 +140,3 @@ C {sg13g2_pr/rppd.sym} 1060 1260 0 0 {name=RBC model=rppd spiceprefix=X w=1u l=2
 C {lab_pin.sym} 1060 1230 0 1 {name=l290 lab=IFN}
 C {lab_pin.sym} 1060 1290 0 1 {name=l291 lab=CB}
 T {600 ohm drops 0.1 V at code 31, so the bleeder stays under 1.4 V when the LO is absent and the IF node rises} 1090 1300 0 0 0.15 0.15 {}
-T {wire loads} 0 1690 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 100 1780 0 0 {name=CW1 model=cap_cmim spiceprefix=X w=2u l=2u m=1}
-C {lab_pin.sym} 100 1750 0 1 {name=l31 lab=IFN}
-C {lab_pin.sym} 100 1810 0 1 {name=l32 lab=VSS}
-T {estimated wire load of the IF node} 130 1820 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1780 0 0 {name=CW2 model=cap_cmim spiceprefix=X w=2u l=2u m=1}
-C {lab_pin.sym} 420 1750 0 1 {name=l33 lab=C1}
-C {lab_pin.sym} 420 1810 0 1 {name=l34 lab=VSS}
-T {estimated wire load between Q1 and Q2} 450 1820 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 740 1780 0 0 {name=CW3 model=cap_cmim spiceprefix=X w=2u l=2u m=1}
-C {lab_pin.sym} 740 1750 0 1 {name=l35 lab=RFB}
-C {lab_pin.sym} 740 1810 0 1 {name=l36 lab=VSS}
-T {estimated wire load of the RF base} 770 1820 0 0 0.15 0.15 {}
