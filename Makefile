@@ -14,6 +14,16 @@ build/spice/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o build/spice -N $*.spice $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
+# Magic in batch mode; it writes build/layout/tusmix_core.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/tusmix_core.gds
+	$(MAGIC) layout/tusmix_core.tcl < /dev/null > build/layout/tusmix_core.log 2>&1
+	@test -s build/layout/tusmix_core.gds || { echo "Magic wrote no layout; see build/layout/tusmix_core.log"; exit 1; }
+
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test check signoff main gainlaw clean
@@ -23,18 +33,18 @@ test: netlists
 	python3 -m pytest -q tests
 
 # the whole macro at typical, printing its conversion gain
-main: netlists
+main: netlists layout
 	signoff sim signoff/tusmix.toml mixer --corner tt --samples 0
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 # gain against code with the LO on, at typical; recorded in doc/gainlaw.*
-gainlaw: netlists
+gainlaw: netlists layout
 	python3 -m tusmix.gainlaw --corner tt --out doc
 
 clean:
 	rm -rf build
 
 # the README's test command: build from source, run the tests, then sign-off
-check: netlists test signoff
+check: netlists layout test signoff

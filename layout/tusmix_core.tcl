@@ -25,6 +25,7 @@ for name, kind, params in [
         ("rsil_146", "rsil", {"w": "1u", "l": "146u"}),
         ("rppd_4", "rppd", {"w": "0.5u", "l": "4u"}),
         ("rppd_3p4", "rppd", {"w": "2u", "l": "3.4u"}),
+        ("rppd_2p3", "rppd", {"w": "1u", "l": "2.3u"}),
         ("cmim_18", "cmim", {"w": "18u", "l": "18u"}),
         ("cmim_8p2", "cmim", {"w": "8.2u", "l": "8.2u"}),
         ("cmim_6p3", "cmim", {"w": "6.3u", "l": "6.3u"})]:
@@ -45,12 +46,12 @@ load tusmix_core -quiet
 select top cell
 
 proc rect {layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
+    box values $x1 $y1 $x2 $y2
     paint $layer
 }
 
 proc place {cell x y {turn 0}} {
-    box $x $y $x $y
+    box values $x $y $x $y
     if {$turn} {
         getcell $cell $turn child 0 0 parent $x $y
     } else {
@@ -78,7 +79,7 @@ proc pin {name layer x1 y1 x2 y2} {
 # Inner nets are labelled too, so that the extracted netlist keeps the
 # schematic's names for the nets and HBTs that the benches probe.
 proc tag {name layer x y} {
-    box $x $y $x $y
+    box values $x $y $x $y
     label $name FreeSans 0.4 0 0 0 c $layer
 }
 
@@ -117,12 +118,12 @@ foreach c {25 75} {
 }
 
 # RFB bus under the row, fed from the middle
-rect metal2 34.5 6.6 65.5 7.2
+rect metal2 34.5 6.75 65.5 7.05
 foreach c {35 45 55 65} {
-    rect metal1 [expr {$c - 0.5}] 6.6 [expr {$c + 0.5}] [expr {$yq - 1.02}]
+    rect metal1 [expr {$c - 0.2}] 6.6 [expr {$c + 0.2}] [expr {$yq - 1.02}]
     stack 1 2 $c 6.9
 }
-pin RFB metal2 49.7 0 50.3 7.2
+pin RFB metal2 49.85 0 50.15 7.05
 
 # RB1 from VBRF
 place rppd_4 41.75 2.2
@@ -134,12 +135,12 @@ stack 1 2 42.0 6.9
 rect metal2 41.7 6.6 42.3 7.2
 
 # C1 bus above the row, up to the emitter of Q2
-rect metal3 34.4 15.0 65.6 15.8
+rect metal3 34.7 15.25 65.3 15.55
 foreach c {35 45 55 65} {
-    rect metal1 [expr {$c - 0.6}] [expr {$yq + 1.02}] [expr {$c + 0.6}] 15.8
+    rect metal1 [expr {$c - 0.25}] [expr {$yq + 1.02}] [expr {$c + 0.25}] 15.7
     stack 1 3 $c 15.4
 }
-rect metal3 49.7 15.0 50.3 22.3
+rect metal3 49.85 15.25 50.15 22.3
 stack 2 3 50.0 22.0
 tag C1 metal3 42.0 15.4
 
@@ -208,14 +209,14 @@ rect metal1 56.45 40.0 57.05 41.07
 # IF node: Q2 collector to the bleeder, CIF and RL
 rect metal1 49.4 [expr {22.0 + 1.02}] 50.6 25.4
 stack 1 2 50.0 25.1
-rect metal2 44.0 24.8 50.3 25.4
-rect metal2 44.0 24.8 44.6 63.6
+rect metal2 44.15 24.95 50.3 25.25
+rect metal2 44.15 24.95 44.45 63.45
 stack 2 3 44.3 63.3
-rect metal3 44.0 63.0 146.5 63.6
+rect metal3 44.15 63.15 146.35 63.45
 stack 2 3 146.2 63.3
-rect metal2 145.9 63.0 146.5 76.0
-rect metal2 115.5 75.4 150.6 76.0
-rect metal2 150.0 75.4 150.6 83.7
+rect metal2 146.05 63.15 146.35 75.85
+rect metal2 140.5 75.55 150.45 75.85
+rect metal2 150.15 75.55 150.45 83.7
 stack 1 2 150.3 83.4
 pin IFN metal1 149.0 83.02 151.5 83.98
 
@@ -252,6 +253,15 @@ foreach {c net} {116 EBA 124 EBB 132 EBC} {
     rect metal1 [expr {$c - 0.4}] [expr {$yb + 1.01}] [expr {$c + 0.4}] 76.0
     stack 1 2 $c 75.7
 }
+
+# RBC from the bleeder collectors to the IF node
+rect metal2 115.5 75.4 137.8 76.0
+tag CB metal2 128.0 75.7
+place rppd_2p3 138.0 78.3 90
+rect metal1 137.2 75.4 137.87 78.28
+stack 1 2 137.5 75.7
+rect metal1 140.43 75.4 141.1 78.28
+stack 1 2 140.8 75.7
 
 # RBB from VBBL to the bleeder bases
 place rppd_4 102.75 62.0
