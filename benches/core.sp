@@ -40,10 +40,10 @@ let loss = 13.07 * lscale
 alter l.xmatch.l1 = $&inductance
 alter r.xmatch.rq = $&loss
 
-save v(if) v(vdd) v(vddl) i(vdd) i(vddl) @q.xcore.xq1a.qnpn13g2[ic] @q.xcore.xq1b.qnpn13g2[ic] @q.xcore.xq1c.qnpn13g2[ic] @q.xcore.xq1d.qnpn13g2[ic] @q.xbias.xqaa.qnpn13g2[ic] @q.xbias.xqab.qnpn13g2[ic] @q.xcore.xq2.qnpn13g2[ic] @q.xcore.xqba.qnpn13g2[ic] @q.xcore.xqbb.qnpn13g2[ic] @q.xcore.xqbc.qnpn13g2[ic] @q.xifbuf.xqk.qnpn13g2[ic] @q.xifbuf.xqsr.qnpn13g2[ic] v(ifn)
+save v(if) v(vdd) v(vddl) i(vdd) i(vddl) @q.xcore.xq1a.qnpn13g2[ic] @q.xcore.xq1b.qnpn13g2[ic] @q.xcore.xq1c.qnpn13g2[ic] @q.xcore.xq1d.qnpn13g2[ic] @q.xbias.xqaa.qnpn13g2[ic] @q.xbias.xqab.qnpn13g2[ic] @q.xbias.xqac.qnpn13g2[ic] @q.xbias.xqad.qnpn13g2[ic] @q.xcore.xq2.qnpn13g2[ic] @q.xcore.xqba.qnpn13g2[ic] @q.xcore.xqbb.qnpn13g2[ic] @q.xcore.xqbc.qnpn13g2[ic] @q.xifbuf.xqk.qnpn13g2[ic] @q.xifbuf.xqsr.qnpn13g2[ic] v(ifn)
 tran $&tmax 12.5n 0 $&tmax
 let iq1 = @q.xcore.xq1a.qnpn13g2[ic] + @q.xcore.xq1b.qnpn13g2[ic] + @q.xcore.xq1c.qnpn13g2[ic] + @q.xcore.xq1d.qnpn13g2[ic]
-let iqa = @q.xbias.xqaa.qnpn13g2[ic] + @q.xbias.xqab.qnpn13g2[ic]
+let iqa = @q.xbias.xqaa.qnpn13g2[ic] + @q.xbias.xqab.qnpn13g2[ic] + @q.xbias.xqac.qnpn13g2[ic] + @q.xbias.xqad.qnpn13g2[ic]
 let iload = @q.xcore.xq2.qnpn13g2[ic] + @q.xcore.xqba.qnpn13g2[ic] + @q.xcore.xqbb.qnpn13g2[ic] + @q.xcore.xqbc.qnpn13g2[ic]
 let ifollow = @q.xifbuf.xqk.qnpn13g2[ic] + @q.xifbuf.xqsr.qnpn13g2[ic]
 let vifn = v(ifn)

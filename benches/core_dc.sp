@@ -6,17 +6,21 @@ vcas vcas 0 1.15
 vbbl vbbl 0 0
 rlo lo 0 50
 
-* reference diode drawn like QAA and QAB in tusmix_bias, fed by the bench current
+* reference diode drawn like QAA to QAD in tusmix_bias, fed by the bench current
 iref 0 vbrf 500u
 xqra vbrf vbrf era 0 npn13G2 Nx=2
-xrra era 0 0 rsil w=1u l=40u m=1 b=0
+xrra era 0 0 rsil w=0.5u l=40u m=1 b=0
 xqrb vbrf vbrf erb 0 npn13G2 Nx=2
-xrrb erb 0 0 rsil w=1u l=40u m=1 b=0
+xrrb erb 0 0 rsil w=0.5u l=40u m=1 b=0
+xqrc vbrf vbrf erc 0 npn13G2 Nx=2
+xrrc erc 0 0 rsil w=0.5u l=40u m=1 b=0
+xqrd vbrf vbrf erd 0 npn13G2 Nx=2
+xrrd erd 0 0 rsil w=0.5u l=40u m=1 b=0
 cref vbrf 0 2p
 
 x1 vload ifn rfb lo vbrf vbbl vcas 0 tusmix_core
 
-.nodeset v(vbrf)=0.83 v(rfb)=0.82 v(ifn)=1.4
+.nodeset v(vbrf)=0.95 v(rfb)=0.95 v(ifn)=1.4
 
 .control
 save v(ifn) v(rfb) i(vload)

@@ -21,14 +21,15 @@ import sg13g2_pycell_lib
 layout = pya.Layout()
 for name, kind, params in [
         ("npn13G2_nx2", "npn13G2", {"Nx": 2}),
-        ("rsil_40", "rsil", {"w": "1u", "l": "40u"}),
+        ("rsil_40", "rsil", {"w": "0.5u", "l": "40u"}),
         ("rsil_146", "rsil", {"w": "1u", "l": "146u"}),
         ("rppd_4", "rppd", {"w": "0.5u", "l": "4u"}),
         ("rppd_3p4", "rppd", {"w": "2u", "l": "3.4u"}),
         ("rppd_2p3", "rppd", {"w": "1u", "l": "2.3u"}),
         ("cmim_18", "cmim", {"w": "18u", "l": "18u"}),
         ("cmim_8p2", "cmim", {"w": "8.2u", "l": "8.2u"}),
-        ("cmim_6p3", "cmim", {"w": "6.3u", "l": "6.3u"})]:
+        ("cmim_6p3", "cmim", {"w": "6.3u", "l": "6.3u"}),
+        ("cmim_5p16", "cmim", {"w": "5.16u", "l": "5.16u"})]:
     made = layout.create_cell(kind, "SG13_dev", params)
     layout.create_cell(name).copy_tree(made)
 layout.cleanup()
@@ -225,11 +226,11 @@ place rsil_146 3.0 84.0 90
 pin VLOAD metal1 0.5 83.02 2.93 83.98
 
 # CIF, bottom plate to VSS
-place cmim_6p3 140.0 50.0
+place cmim_5p16 140.0 50.0
 rect metal6 142.28 55.0 143.92 59.32
 stack 2 6 143.1 58.5
 rect metal3 142.8 58.2 143.4 63.6
-rect metal5 146.9 51.8 151.4 52.8
+rect metal5 145.5 51.8 151.4 52.8
 stack 1 5 151.0 52.3
 
 # Bleeder: QBA..QBC with a dummy at each end, emitter resistors below

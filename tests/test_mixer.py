@@ -21,7 +21,7 @@ def table(if_amplitude, growth=0.0):
         "i(vdd)": -4e-3 + 1e-3 * np.sin(2 * math.pi * LO_HZ * time),
         "i(vddl)": np.full_like(time, -10e-6),
         "iq1": 1e-3 + 0.5e-3 * np.sin(2 * math.pi * LO_HZ * time),
-        "iqa": np.full_like(time, 0.6e-3),
+        "iqa": np.full_like(time, 1.2e-3),
         "iload": np.full_like(time, 1.3e-3) + 0.2e-3 * np.sin(2 * math.pi * LO_HZ * time),
         "ifollow": np.full_like(time, 1.1e-3),
         "vifn": np.full_like(time, 1.2) + 0.08 * np.sin(2 * math.pi * LO_HZ * time),

@@ -29,7 +29,7 @@ def measure(table):
         "gain_db": gain_db(amplitude, source_amplitude(RF_DBM)),
         "power_mw": power * 1e3,
         "iq1_ma": period_average(time, table["iq1"], IF_HZ, PERIODS) * 1e3,
-        "iq1_programmed_ma": 2 * period_average(time, table["iqa"], IF_HZ, PERIODS) * 1e3,
+        "iq1_programmed_ma": period_average(time, table["iqa"], IF_HZ, PERIODS) * 1e3,
         "load_ma": period_average(time, table["iload"], IF_HZ, PERIODS) * 1e3,
         "follower_ma": period_average(time, table["ifollow"], IF_HZ, PERIODS) * 1e3,
         "ifn_dc_v": period_average(time, table["vifn"], IF_HZ, PERIODS),

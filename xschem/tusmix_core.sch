@@ -19,10 +19,10 @@ C {lab_pin.sym} 80 80 0 0 {name=l101 lab=RFB}
 C {lab_pin.sym} 120 110 0 1 {name=l102 lab=E1A}
 C {lab_pin.sym} 120 80 0 1 {name=l103 lab=VSS}
 T {four instances average the 10% area spread per instance, Nx=2 each keeps the density of the reference} 130 120 0 0 0.15 0.15 {}
-C {sg13g2_pr/rsil.sym} 420 80 0 0 {name=REA model=rsil spiceprefix=X w=1u l=40u b=0 m=1 body=VSS}
+C {sg13g2_pr/rsil.sym} 420 80 0 0 {name=REA model=rsil spiceprefix=X w=0.5u l=40u b=0 m=1 body=VSS}
 C {lab_pin.sym} 420 50 0 1 {name=l104 lab=E1A}
 C {lab_pin.sym} 420 110 0 1 {name=l105 lab=VSS}
-T {about 285 ohm, 55 to 90 mV of DC drop over the codes for the mirror matching, rsil like the reference} 450 120 0 0 0.15 0.15 {}
+T {about 570 ohm, 50 to 110 mV of DC drop over the codes for the mirror matching and against the LO-driven rise of the current, rsil like the reference} 450 120 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 740 80 0 0 {name=CEA model=cap_cmim spiceprefix=X w=18u l=18u m=1}
 C {lab_pin.sym} 740 50 0 1 {name=l106 lab=E1A}
 C {lab_pin.sym} 740 110 0 1 {name=l107 lab=VSS}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 80 200 0 0 {name=l109 lab=RFB}
 C {lab_pin.sym} 120 230 0 1 {name=l110 lab=E1B}
 C {lab_pin.sym} 120 200 0 1 {name=l111 lab=VSS}
 T {as Q1A} 130 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/rsil.sym} 420 200 0 0 {name=REB model=rsil spiceprefix=X w=1u l=40u b=0 m=1 body=VSS}
+C {sg13g2_pr/rsil.sym} 420 200 0 0 {name=REB model=rsil spiceprefix=X w=0.5u l=40u b=0 m=1 body=VSS}
 C {lab_pin.sym} 420 170 0 1 {name=l112 lab=E1B}
 C {lab_pin.sym} 420 230 0 1 {name=l113 lab=VSS}
 T {as REA} 450 240 0 0 0.15 0.15 {}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 80 320 0 0 {name=l117 lab=RFB}
 C {lab_pin.sym} 120 350 0 1 {name=l118 lab=E1C}
 C {lab_pin.sym} 120 320 0 1 {name=l119 lab=VSS}
 T {as Q1A} 130 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/rsil.sym} 420 320 0 0 {name=REC model=rsil spiceprefix=X w=1u l=40u b=0 m=1 body=VSS}
+C {sg13g2_pr/rsil.sym} 420 320 0 0 {name=REC model=rsil spiceprefix=X w=0.5u l=40u b=0 m=1 body=VSS}
 C {lab_pin.sym} 420 290 0 1 {name=l120 lab=E1C}
 C {lab_pin.sym} 420 350 0 1 {name=l121 lab=VSS}
 T {as REA} 450 360 0 0 0.15 0.15 {}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 80 440 0 0 {name=l125 lab=RFB}
 C {lab_pin.sym} 120 470 0 1 {name=l126 lab=E1D}
 C {lab_pin.sym} 120 440 0 1 {name=l127 lab=VSS}
 T {as Q1A} 130 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/rsil.sym} 420 440 0 0 {name=RED model=rsil spiceprefix=X w=1u l=40u b=0 m=1 body=VSS}
+C {sg13g2_pr/rsil.sym} 420 440 0 0 {name=RED model=rsil spiceprefix=X w=0.5u l=40u b=0 m=1 body=VSS}
 C {lab_pin.sym} 420 410 0 1 {name=l128 lab=E1D}
 C {lab_pin.sym} 420 470 0 1 {name=l129 lab=VSS}
 T {as REA} 450 480 0 0 0.15 0.15 {}
@@ -97,17 +97,17 @@ C {sg13g2_pr/rsil.sym} 100 1000 0 0 {name=RL model=rsil spiceprefix=X w=1u l=146
 C {lab_pin.sym} 100 970 0 1 {name=l19 lab=VLOAD}
 C {lab_pin.sym} 100 1030 0 1 {name=l20 lab=IFN}
 T {about 1070 ohm, 1.3 V drop at 1.25 mA, same width as the bias feeds so the drop tracks} 130 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1000 0 0 {name=CIF model=cap_cmim spiceprefix=X w=6.3u l=6.3u m=1}
+C {sg13g2_pr/cap_cmim.sym} 420 1000 0 0 {name=CIF model=cap_cmim spiceprefix=X w=5.16u l=5.16u m=1}
 C {lab_pin.sym} 420 970 0 1 {name=l21 lab=IFN}
 C {lab_pin.sym} 420 1030 0 1 {name=l22 lab=VSS}
-T {60 fF shunts the chopped LO current, 1.1 kohm at the 2.4 GHz IF} 450 1040 0 0 0.15 0.15 {}
+T {40 fF shunts the chopped LO current, 1.7 kohm at the 2.4 GHz IF} 450 1040 0 0 0.15 0.15 {}
 T {bleeder} 0 1170 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 100 1260 0 0 {name=QBA model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 120 1230 0 1 {name=l200 lab=CB}
 C {lab_pin.sym} 80 1260 0 0 {name=l201 lab=BB}
 C {lab_pin.sym} 120 1290 0 1 {name=l202 lab=EBA}
 C {lab_pin.sym} 120 1260 0 1 {name=l203 lab=VSS}
-T {carries the load current that Q1 gives up with the code, three instances for 2.6 times the reference} 130 1300 0 0 0.15 0.15 {}
+T {carries the load current that Q1 gives up with the code, three instances for 1.3 times the reference} 130 1300 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 420 1260 0 0 {name=RBEA model=rppd spiceprefix=X w=2u l=3.4u b=0 m=1 body=VSS}
 C {lab_pin.sym} 420 1230 0 1 {name=l204 lab=EBA}
 C {lab_pin.sym} 420 1290 0 1 {name=l205 lab=VSS}
@@ -139,4 +139,4 @@ T {2.2k base feed from VBBL} 770 1300 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1060 1260 0 0 {name=RBC model=rppd spiceprefix=X w=1u l=2.3u b=0 m=1 body=VSS}
 C {lab_pin.sym} 1060 1230 0 1 {name=l290 lab=IFN}
 C {lab_pin.sym} 1060 1290 0 1 {name=l291 lab=CB}
-T {600 ohm drops 0.1 V at code 31, so the bleeder stays under 1.4 V when the LO is absent and the IF node rises} 1090 1300 0 0 0.15 0.15 {}
+T {600 ohm drops 0.3 to 0.6 V, so the bleeder stays near 1 V when the LO is absent and the IF node rises} 1090 1300 0 0 0.15 0.15 {}
