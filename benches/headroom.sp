@@ -32,7 +32,7 @@ rload if 0 200
 cload if 0 150f
 
 .control
-save v(x1.ifn) v(x1.pdi) v(x1.pdr) v(x1.vbbl) v(x1.vbdet) v(x1.vbrf) v(x1.xbias.d0) v(x1.xbias.d1) v(x1.xbias.d2) v(x1.xbias.d3) v(x1.xbias.d4) v(x1.xbias.eaa) v(x1.xbias.eab) v(x1.xbias.eb) v(x1.xbias.ec) v(x1.xbias.ed0) v(x1.xbias.ed1) v(x1.xbias.ed2) v(x1.xbias.ed3) v(x1.xbias.ed4a) v(x1.xbias.ed4b) v(x1.xbias.edt) v(x1.xbias.ef) v(x1.xbias.em0) v(x1.xbias.em1) v(x1.xbias.nc) v(x1.xbias.nf) v(x1.xbias.nm) v(x1.xcore.c1) v(x1.xcore.cb) v(x1.xcore.e1a) v(x1.xcore.e1b) v(x1.xcore.e1c) v(x1.xcore.e1d) v(x1.xcore.eba) v(x1.xcore.ebb) v(x1.xcore.ebc) v(x1.xifbuf.cf) v(x1.xifbuf.ck) v(x1.xifbuf.ef) v(x1.xifbuf.es) v(x1.xifbuf.esr) v(x1.xifbuf.sb) v(x1.xpdi.ac) v(x1.xpdi.ae) v(x1.xpdi.bc) v(x1.xpdi.be) v(x1.xpdi.rc) v(x1.xpdr.ac) v(x1.xpdr.ae) v(x1.xpdr.bc) v(x1.xpdr.be) v(x1.xpdr.rc)
+save v(x1.ifn) v(x1.pdi) v(x1.pdr) v(x1.vbbl) v(x1.vbdet) v(x1.vbrf) v(x1.xbias.d0) v(x1.xbias.d1) v(x1.xbias.d2) v(x1.xbias.d3) v(x1.xbias.d4) v(x1.xbias.eaa) v(x1.xbias.eab) v(x1.xbias.eac) v(x1.xbias.ead) v(x1.xbias.eb) v(x1.xbias.ec) v(x1.xbias.ed0) v(x1.xbias.ed1) v(x1.xbias.ed2) v(x1.xbias.ed3) v(x1.xbias.ed4a) v(x1.xbias.ed4b) v(x1.xbias.edt) v(x1.xbias.ef) v(x1.xbias.em0) v(x1.xbias.em1) v(x1.xbias.nc) v(x1.xbias.nf) v(x1.xbias.nm) v(x1.xcore.c1) v(x1.xcore.cb) v(x1.xcore.e1a) v(x1.xcore.e1b) v(x1.xcore.e1c) v(x1.xcore.e1d) v(x1.xcore.eba) v(x1.xcore.ebb) v(x1.xcore.ebc) v(x1.xifbuf.cf) v(x1.xifbuf.ck) v(x1.xifbuf.ef) v(x1.xifbuf.es) v(x1.xifbuf.esr) v(x1.xifbuf.sb) v(x1.xpdi.ac) v(x1.xpdi.ae) v(x1.xpdi.bc) v(x1.xpdi.be) v(x1.xpdi.rc) v(x1.xpdr.ac) v(x1.xpdr.ae) v(x1.xpdr.bc) v(x1.xpdr.be) v(x1.xpdr.rc)
 tran 3p 530n 0 3p
 
 * steady states: window name, start, end
@@ -86,6 +86,10 @@ let vce = vecmax(v(x1.vbrf)-v(x1.xbias.eaa))
 echo "hbt x1.xbias.xqaa $&vce"
 let vce = vecmax(v(x1.vbrf)-v(x1.xbias.eab))
 echo "hbt x1.xbias.xqab $&vce"
+let vce = vecmax(v(x1.vbrf)-v(x1.xbias.eac))
+echo "hbt x1.xbias.xqac $&vce"
+let vce = vecmax(v(x1.vbrf)-v(x1.xbias.ead))
+echo "hbt x1.xbias.xqad $&vce"
 let vce = vecmax(v(x1.vbbl)-v(x1.xbias.eb))
 echo "hbt x1.xbias.xqb $&vce"
 let vce = vecmax(v(x1.xbias.nm)-v(x1.xbias.em0))
