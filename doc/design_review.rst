@@ -267,3 +267,59 @@ signoff/pending.
      - Converged step only where a figure needs it (mixer, signal path);
        calcheck and headroom keep their coarser steps with the error stated.
      - CI time, CPU table.
+
+A fresh reviewer, given the specification and the plan with its second
+revision (the Q1 mirror, the bleeder and the trim range), worked cases through
+it with decks of its own and reported the five cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R36
+     - With EN high and the LO absent, Q1 falls back to its programmed
+       current, the IF node rises by about 0.27 V, and at code 31 the
+       bleeder sees 1.50 to 1.54 V at 2.7 V (1.66 V in the headroom run at
+       slow on the first resized design).
+     - high
+     - Q1's emitter resistors doubled to 570 ohm, which halves the LO-driven
+       rise of its current and so the IF rise; the bleeder carries more of
+       the load and its collectors are fed through a common 600 ohm rppd
+       resistor. A bleeder cascode was tried and rejected (design notes).
+     - hbt_vce, with the LO-off states at codes 0 and 31 in the headroom
+       bench at 2.7 V.
+   * - R37
+     - At the crossings the trimmed gain spans 5.8 to 9.5 dB, 3.7 dB, against
+       the 3 dB spread limit, and the plan neither fixed nor listed it.
+     - medium
+     - Not fixed in this revision: the temperature term stays (design notes,
+       the Widlar trial). The crossings are recorded.
+     - make crossings (doc/crossings.rst); listed in signoff/pending.
+   * - R38
+     - The slow corner's trim range cleared the untrimmed spread by 0.15 dB,
+       less than the uncertainty of the figures.
+     - medium
+     - The code-16 spread fell to about 0.8 dB without mismatch with the
+       570 ohm emitter resistors, and the slow law spans about 3.7 dB on the
+       signal path.
+     - untrimmed rows with six samples, make gainlaw-corners, the
+       trim_range_margin goal once the model exists.
+   * - R39
+     - The stated emitter drop (55 to 90 mV) and LO ratio (1.4 to 1.8) did
+       not follow from the stated parts.
+     - low
+     - Figures corrected in the design notes from the final runs.
+     - Reading.
+   * - R40
+     - In the reviewer's proxy the IF node fell to 1.02 to 1.03 V at ff,
+       85 C and 2.3 V, below the 1.05 V floor.
+     - low
+     - The mixer bench now prints the IF-node level at each corner's own
+       supply (2.3 V at slow) and the signal-path bench runs at the
+       crossings.
+     - mixer.ifn_dc_v, make crossings.
