@@ -14,15 +14,19 @@ build/spice/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o build/spice -N $*.spice $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
-# Magic in batch mode; it writes build/layout/tusmix_core.gds
+# Magic in batch mode; each script writes build/layout/CELL.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := tusmix_core tusmix_bias
 
 .PHONY: layout
 layout:
 	@mkdir -p build/layout
-	rm -f build/layout/tusmix_core.gds
-	$(MAGIC) layout/tusmix_core.tcl < /dev/null > build/layout/tusmix_core.log 2>&1
-	@test -s build/layout/tusmix_core.gds || { echo "Magic wrote no layout; see build/layout/tusmix_core.log"; exit 1; }
+	@for cell in $(LAYOUTS); do \
+		rm -f build/layout/$$cell.gds; \
+		echo "$(MAGIC) layout/$$cell.tcl"; \
+		$(MAGIC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
+		test -s build/layout/$$cell.gds || { echo "Magic wrote no layout; see build/layout/$$cell.log"; exit 1; }; \
+	done
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
