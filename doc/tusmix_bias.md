@@ -63,6 +63,6 @@ The extraction gives 2,721 fF of wiring capacitance, most of it on the long meta
 
 The block is four times the area of tusmix_core. The unit cells are 8 um wide because of the HBT, and each carries a 20 um resistor.
 
-The extracted bias block makes the mixer transient at tt 3.2 times slower than its schematic (7.4 against 2.3 CPU minutes), and every macro bench will slow down in the same way. Trial runs with capacitors taken out of the extracted netlist showed the cause. Each unit resistor's body is a floating net, coupled to its own emitter net and, by about 30 aF, to its neighbours, so the bodies link all eight emitter nets in a chain. Without the couplings between bodies and signal nets the transient ran as fast as on the schematic.
+The extracted bias block makes the mixer transient at tt 3.2 times slower than its schematic (7.4 against 2.3 CPU minutes), and every macro bench will slow down in the same way. Trial runs of the first nanosecond, with capacitors taken out of the extracted netlist, showed the cause. Magic gives each unit resistor's body as a floating net, coupled by about 30 aF to its own emitter net, to its neighbours and to VSS. Without the couplings between the bodies and the emitter nets the piece ran in 19.5 s, as on the schematic, against 42.9 s with them. Taking out the couplings between neighbouring bodies, or those of the feed resistors, changed nothing.
 
 A separate, denser resistor array would also shorten the block.
