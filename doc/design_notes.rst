@@ -2,86 +2,111 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and the fix that is
-now in the schematics. Figures name the run that gave them; all of them come
-from schematic transistors (no layout exists yet).
+now in the schematics. Figures name the run that gave them, and come from
+schematic transistors unless they name the extracted core.
 
 Corners and mismatch
 --------------------
 
-The runs named "signal path" below used a deck with rf_match, tusmix_core,
+The runs named "signal path" used benches/core.sp: rf_match, tusmix_core,
 tusmix_ifbuf and tusmix_bias alone, with VBIAS, VLOAD and FCB on VDD and the
-detectors off. Its circuit is benches/core.sp; the scratch variants with
-private model copies or swept sizes were run outside the project and are not
-kept. It reads about 0.2 dB above the whole macro.
+detectors off. It reads about 0.2 dB above the whole macro. Runs marked
+"scratch" used variants of that deck with private model copies or swept sizes,
+run outside the project and not kept.
 
 **The HBT corner moved the gain by 2 dB each way at the same current.** Whole
 macro runs at tt with one VBIC corner factor set to its wcs value at a time gave
 6.88 dB for RE alone against 7.98 dB, and 7.72 (CJC), 7.78 (IS), 7.87 (IBEI and
 RCX), 7.91 (CJE and RBX) and 7.92 dB (TF); the sum, -1.98 dB, is the wcs corner.
-On the signal path, a private copy of the npn13G2 model with the wcs or bcs
-factors built in, given to one group of devices at a time, moved the gain by
--1.55 and +1.40 dB for Q1 alone (its LO-on current by -13% and +11%), and by
-0.3 dB or less for Q2, the bleeder, the follower or the bias devices. Q1 was a
-single Nx=2 device whose internal emitter resistance (14 ohm) was a large part
-of the whole emitter path. Q1 is now four Nx=2 instances (3.6 ohm together),
-each with its own 285 ohm rsil DC emitter resistor bypassed by 0.49 pF, and
-its reference QA two such instances, so the mirror is 2:1 by instance count.
-
-**Mismatch moved the gain by 2.4 dB at tt.** The same change fixed it: over six
-samples per corner the signal path at code 16 spans 6.67 to 8.92 dB over tt,
-slow and fast with the first resized design, against 4.08 to 10.67 dB for the
-first cut on the whole macro.
+On the signal path (scratch), a private copy of the npn13G2 model with the wcs
+or bcs factors built in, given to one group of devices at a time, moved the
+gain by -1.55 and +1.40 dB for Q1 alone (its LO-on current by -13% and +11%),
+and by 0.3 dB or less for Q2, the bleeder, the follower or the bias devices.
+Q1 was one Nx=2 device whose internal emitter resistance (14 ohm) was a large
+part of its emitter path, and whose LO-on current the corner moved. Q1 is now
+four Nx=2 instances (3.6 ohm together), each with its own 570 ohm rsil DC
+emitter resistor (0.5 by 40 um) bypassed by 0.49 pF, and its reference QA four
+identical instances, so the mirror is 1:1.
 
 **With Q1's emitters bypassed its LO-on current rose above the programmed
 current, and the IF node fell to 0.8 V.** Bypassing the emitters at 24 GHz
 also bypasses them at 21.6 GHz, so the LO that reaches Q1's base rectifies
-more. The LO-on current is now 1.3 to 1.6 times the programmed one. The bleeder
-is three Nx=1 instances mirrored at about 2.6 from its reference (REB 390 ohm
-against 460 ohm in each leg), chosen from LO-on runs so that the load current
-stays within about 5% over the codes.
+more, and a 285 ohm emitter resistor held that rise back only partly. The
+570 ohm resistors halve it: the LO-on current is now about 1.4 times the
+programmed one at code 0 and 1.3 times at code 31 (signal path, tt).
+
+**A scratch deck disagreed with the schematic by a factor of two in current.**
+The first trial of the 570 ohm resistors changed them on the Q1 side of a
+scratch deck but left the reference at 285 ohm, so Q1 carried about its
+reference current instead of twice it. In the schematic the IF node then sat at
+0.84 V at code 31. The mirror was made 1:1 with four identical instances a
+side, which is also the best matching, and the currents were set from runs of
+the schematic itself.
 
 **The gain stops rising with current above about 0.8 mA.** On the signal path
-at tt the gain rose from 6.2 dB at 0.24 mA to 12.0 dB at 0.76 mA and only to
-12.5 dB at 1.16 mA (scratch runs with a larger Q2). The codes are therefore
-placed at 0.28 to 0.85 mA programmed (0.4 to 1.1 mA with the LO on), where the
-law still rises. RA sets the top (560 um of rsil), RM the span (1480 um).
+(scratch, larger Q2) the gain rose from 6.2 dB at 0.24 mA to 12.0 dB at 0.76 mA
+and only to 12.5 dB at 1.16 mA. The codes are therefore placed at about 0.2 to
+0.55 mA programmed, 0.29 to 0.70 mA with the LO on, where the law still rises.
+RA (460 um of rsil) sets the top and RM (1480 um) the span.
 
 **A cascoded bleeder halved the trim range.** A cascode on VCAS over the bleeder
-raised the gain at tt by 2.7 dB at code 0 and by 1.4 dB at code 31, so the law
-ran only from 8.4 to 11.1 dB. The bleeder's own collector loads the IF node in
-proportion to its current, which falls as the code rises, so that loading is
-part of the trim law. The bleeder is not cascoded.
+raised the gain at tt by 2.7 dB at code 0 and by 1.4 dB at code 31 (scratch),
+so the law ran only from 8.4 to 11.1 dB. The bleeder's collector loads the IF
+node more as its current grows, and its current falls as the code rises, so
+that loading is part of the trim law. The bleeder is not cascoded.
 
-**With the LO absent, the bleeder saw 1.55 V.** A fresh review of the revised
-plan showed it (case R36 of the design review): without the LO, Q1 falls back
-to its programmed current, the IF node rises by about 0.27 V, and at code 31
-the bleeder's emitters sit only 20 to 30 mV above VSS. The signal path at ss,
--20 C and 2.7 V with the LO off gave 1.58 V on the IF node. A 600 ohm rppd
-resistor now feeds the three bleeder collectors together. It drops 0.1 V at
-code 31 and 0.6 V at code 0, where the IF node is lower, and the bleeder's
-collector-emitter voltage in that case came to 1.40 V in the same scratch run.
-The headroom bench runs codes 0 and 31 with the LO off at 2.7 V.
+**With the LO absent, the bleeder saw 1.55 to 1.66 V.** A fresh review of the
+revised plan showed it (case R36 of the design review): without the LO, Q1
+falls back to its programmed current, the IF node rises by about 0.27 V, and
+at code 31 the bleeder's emitters sat only 20 to 30 mV above VSS. The headroom
+run at slow and 2.7 V on the first resized design gave 1.66 V on the bleeder.
+Three changes fixed it: the 570 ohm emitter resistors halve the LO-driven part
+of Q1's current and so the rise; the bleeder now carries more of the load at
+every code, mirrored at about 1.4 from its reference (REB 215 ohm against
+460 ohm in each of three legs); and a common 600 ohm rppd resistor (RBC) feeds
+the bleeder collectors, so that they sit 0.2 to 0.6 V below the IF node.
+
+**Extraction cost 1.4 dB.** With tusmix_core drawn and extracted, the signal path
+gave 9.13 dB at code 31 at tt against 10.54 dB for the schematic (1 ps step).
+The wiring on the IF node (16 fF), on C1 (5.5 fF) and on the RF base (4.9 fF)
+takes most of it. CIF went from 40 to 25 fF, so that the IF node's capacitance
+with its wiring stays near its schematic value. Moving the bleeder and CIF next
+to Q2 in the layout, and a larger Q2 (Nx=4 gave 2 dB more on the schematic
+signal path at both ends of the law), are the next things to try.
 
 **A temperature-proportional reference was tried and not adopted.** A Widlar
 cell (a supply-fed diode against a larger device with an emitter resistor,
 mirrored by sg13_hv_pmos devices into VBRF and the DAC master, and a fixed sink
-on VBBL so that RB still set the load current) was built on the signal path.
-With an rsil emitter resistor the gain at code 16 still fell from 9.44 dB at
--20 C to 7.05 dB at 85 C, with an rppd one from 9.13 to 7.34 dB, because at a
-fixed Q1 current the gain itself falls by about 1.8 dB over that range. It cut
-the temperature term from about 3 dB to 1.8 dB but widened the spread at the
-locked corners from 7.4 to 8.7 dB to 7.1 to 9.0 dB (no mismatch), because the
-cold slow corner and the hot fast corner partly cancel the HBT corner, and it
-would have added a PMOS mirror with about 0.1 V of spare headroom at 2.3 V. The
-temperature term therefore stays, and the crossings are recorded in
-doc/crossings.rst.
+on VBBL so that RB still set the load current) was built on the signal path
+(scratch, 285 ohm design). With an rsil emitter resistor the gain at code 16
+still fell from 9.44 dB at -20 C to 7.05 dB at 85 C, with an rppd one from 9.13
+to 7.34 dB, because at a fixed Q1 current the gain itself falls by about 1.8 dB
+over that range. It cut the temperature term from about 3 dB to 1.8 dB but
+widened the spread at the locked corners from 7.4 to 8.7 dB to 7.1 to 9.0 dB
+(no mismatch), because the cold slow corner and the hot fast corner partly
+cancel the HBT corner, and it would have needed a PMOS mirror with about 0.1 V
+of spare headroom at 2.3 V. The temperature term therefore stays, and the
+crossings are recorded in doc/crossings.rst.
 
 **VCAS hardly matters now.** Changing its emitter resistor from 900 to 520 or
-1320 ohm moved the gain by 0.1 dB at tt, -20 C and 85 C (signal path), because
-Q1's DC emitter drop no longer lets the LO drive it deep into saturation.
+1320 ohm moved the gain by 0.1 dB at tt, -20 C and 85 C (signal path,
+scratch), because Q1's DC emitter drop keeps the LO from driving it deep into
+saturation.
+
+**A missing pull-down on VCAS does not raise any base.** With the pull-down
+removed, VCAS still discharges through the reference's resistors into VBIAS and
+from there through the rsil feeds into the pulled-down VBRF and VBBL, in about
+20 to 27 ns, as fast as the follower's own base. bases_low therefore cannot
+catch that fault. The powerdown bench now starts active and drops EN, and
+prints the time until VBRF, VBBL, VCAS and VBEF stay below 0.1 V (7.4 to
+7.6 ns with the pull-downs); the project row lines_fall_at_once holds it under
+15 ns and catches the fault (20.5 to 26.7 ns).
 
 Mixer core
 ----------
+
+These entries are from the first cut. Where a size named here has changed
+since, the section above gives the present one.
 
 **Gain collapsed with the LO swing limited.** With the LO at Q2's base divided
 to 0.37 V peak and VCAS at 1.25 V, the conversion gain was -0.4 dB (scratch

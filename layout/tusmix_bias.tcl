@@ -6,8 +6,8 @@ file mkdir $out
 set kit $::env(PDK_ROOT)/ihp-sg13g2
 
 # Feed resistor lengths in um, and the number of straight pieces each is drawn in
-set ra_length 560
-set rb_length 650
+set ra_length 460
+set rb_length 400
 set rm_length 1480
 set ra_pieces 4
 set rb_pieces 5
@@ -27,12 +27,12 @@ set rm_piece [piece $rm_length $rm_pieces]
 # of the body at the origin, so that they lie along x.
 set devices [list \
     npn13G2_nx2 npn13G2 "Nx=2" 0 \
-    rsil_40 rsil "w=1u l=40u" 0 \
+    rsil_40 rsil "w=0.5u l=40u" 0 \
     rsil_ra_h rsil "w=1u l=${ra_piece}u" 1 \
     rsil_rb_h rsil "w=1u l=${rb_piece}u" 1 \
     rsil_rm_h rsil "w=1u l=${rm_piece}u" 1 \
     rppd_unit rppd "w=0.5u l=19.44u" 0 \
-    rppd_reb rppd "w=2u l=2.88u" 0 \
+    rppd_reb rppd "w=2u l=1.59u" 0 \
     rppd_rcf rppd "w=0.5u l=8.6u" 0 \
     rppd_rec rppd "w=0.5u l=1.57u" 0 \
     rppd_rci rppd "w=1u l=1.8u" 0 \
@@ -479,26 +479,26 @@ rect metal1 [expr {$xb - 0.925}] [expr {$yb - 1.26}] [expr {$xb - 0.625}] [expr 
 rect metal1 [expr {$xb - 0.25}] [expr {$yb + 1.01}] [expr {$xb + 0.25}] [expr {$yb + 3.0}]
 hwire metal1 $xvbbl $xb [expr {$yb + 2.7}]
 stack 1 5 $xvbbl [expr {$yb + 2.7}]
-place rppd_reb [expr {$xb - 1.0}] [expr {$yb - 8.0}]
+place rppd_reb [expr {$xb - 1.0}] [expr {$yb - 6.71}]
 rect metal1 [expr {$xb - 0.5}] [expr {$yb - 4.99}] [expr {$xb + 0.5}] [expr {$yb - 4.3}]
 stack 1 2 [expr {$xb}] [expr {$yb - 4.6}] 0.25
 rect metal2 [expr {$xb - 0.25}] [expr {$yb - 4.85}] [expr {$xb + 0.25}] [expr {$yb - 0.5}]
 tag EB metal2 $xb [expr {$yb - 3.0}]
-rect metal1 [expr {$xb - 0.98}] [expr {$yrail - 0.4}] [expr {$xb + 0.98}] [expr {$yb - 8.13}]
+rect metal1 [expr {$xb - 0.98}] [expr {$yrail - 0.4}] [expr {$xb + 0.98}] [expr {$yb - 6.84}]
 rect metal1 $x1 [expr {$yrail - 0.4}] [expr {$xb + 0.98}] [expr {$yrail + 0.4}]
 place ptap1 [expr {$xb + 2.0}] [expr {$yrail - 0.39}]
 rect metal1 [expr {$xb + 0.98}] [expr {$yrail - 0.4}] [expr {$xb + 2.78}] [expr {$yrail + 0.4}]
 
-# Q1 reference: QAA and QAB between dummies on the edge that faces the core,
-# emitters straight down to REAA and REAB, dummy resistors under the dummies
+# Q1 reference: QAA to QAD between dummies on the edge that faces the core,
+# emitters straight down to REAA to READ, dummy resistors under the dummies
 set yq [expr {$array_top + 50.1}]
-rect metal1 0.2 [expr {$yq - 4.3}] 64.0 [expr {$yq - 3.7}]
+rect metal1 0.2 [expr {$yq - 4.3}] 74.0 [expr {$yq - 3.7}]
 rect metal1 0.2 [expr {$yq - 48.9}] 210.0 [expr {$yq - 48.1}]
 rect metal1 0.2 $array_top 1.0 [expr {$yq - 3.7}]
 for {set x 3.0} {$x < 210.0} {set x [expr {$x + 6.0}]} {
     place ptap1 $x [expr {$yq - 48.89}]
 }
-foreach {c role} {30.0 dummy 40.0 EAA 50.0 EAB 60.0 dummy} {
+foreach {c role} {20.0 dummy 30.0 EAA 40.0 EAB 50.0 EAC 60.0 EAD 70.0 dummy} {
     place npn13G2_nx2 [expr {$c - 0.925}] $yq
     place rsil_40 [expr {$c - 0.5}] [expr {$yq - 47.0}]
     rect metal1 [expr {$c - 0.5}] [expr {$yq - 6.93}] [expr {$c + 0.5}] [expr {$yq - 6.0}]
@@ -514,7 +514,7 @@ foreach {c role} {30.0 dummy 40.0 EAA 50.0 EAB 60.0 dummy} {
         tag $role metal2 $c [expr {$yq - 3.0}]
     }
 }
-hwire metal1 1.8 50.5 [expr {$yq + 2.7}]
+hwire metal1 1.8 60.5 [expr {$yq + 2.7}]
 stack 1 4 1.8 [expr {$yq + 2.7}]
 vwire metal4 1.8 [expr {$last(RA) + 0.5}] [expr {$yq + 2.7}]
 pin VBRF metal1 41.7 [expr {$yq + 2.4}] 42.3 [expr {$yq + 6.0}]
