@@ -36,8 +36,8 @@ Cgif out_if 0 0.2p
 Cgref out_ref 0 0.2p
 
 .save v(in_if) v(in_ref) v(out_if) v(out_ref) v(xif.rb) i(vhdr)
-.save v(xif.ac) v(xif.ae) v(xif.bc) v(xif.be) v(xif.rc)
-.save v(xref.ac) v(xref.ae) v(xref.bc) v(xref.be) v(xref.rc)
+.save v(xif.ac) v(xif.ae) v(xif.ao) v(xif.bc) v(xif.be) v(xif.bo) v(xif.fc) v(xif.fe) v(xif.rc)
+.save v(xref.ac) v(xref.ae) v(xref.ao) v(xref.bc) v(xref.be) v(xref.bo) v(xref.fc) v(xref.fe) v(xref.rc)
 
 .control
 set wr_singlescale
@@ -73,14 +73,20 @@ reset
 tran 10p 1.3u 0 10p
 wrdata pdet_step.txt v(out_if) v(out_ref)
 
-* highest VCE of the gain stages and rectifiers, edges included
-let vce = vector(6)
+* highest VCE of every HBT in both copies, edges included
+let vce = vector(12)
 let vce[0] = vecmax(v(xif.ac) - v(xif.ae))
-let vce[1] = vecmax(v(xif.bc) - v(xif.be))
-let vce[2] = vecmax(v(xif.rc) - v(out_if))
-let vce[3] = vecmax(v(xref.ac) - v(xref.ae))
-let vce[4] = vecmax(v(xref.bc) - v(xref.be))
-let vce[5] = vecmax(v(xref.rc) - v(out_ref))
+let vce[1] = vecmax(v(xif.ao) - v(xif.ac))
+let vce[2] = vecmax(v(xif.bc) - v(xif.be))
+let vce[3] = vecmax(v(xif.bo) - v(xif.bc))
+let vce[4] = vecmax(v(xif.fc) - v(xif.fe))
+let vce[5] = vecmax(v(xif.rc) - v(out_if))
+let vce[6] = vecmax(v(xref.ac) - v(xref.ae))
+let vce[7] = vecmax(v(xref.ao) - v(xref.ac))
+let vce[8] = vecmax(v(xref.bc) - v(xref.be))
+let vce[9] = vecmax(v(xref.bo) - v(xref.bc))
+let vce[10] = vecmax(v(xref.fc) - v(xref.fe))
+let vce[11] = vecmax(v(xref.rc) - v(out_ref))
 let vce_max_v = vecmax(vce)
 print vce_max_v
 .endc

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from tusmix import post_pdet
-from tusmix.detector import IF_HZ, MeasurementError, settling_time, tone_amplitude, window_mean
+from tusmix.measure import IF_HZ, LO_HZ, MeasureError, harmonic_amplitude, period_average, settling_after
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
@@ -17,27 +17,26 @@ def uneven_time(stop, step=2e-12, seed=3):
 def test_tone_amplitudes_of_if_and_lo():
     time = uneven_time(40 / IF_HZ)
     wave = 0.85 + 0.18 * np.sin(2 * np.pi * IF_HZ * time + 0.3) + 0.002 * np.sin(2 * np.pi * 9 * IF_HZ * time + 1.0)
-    stop = 40 / IF_HZ
-    assert tone_amplitude(time, wave, IF_HZ, stop) == pytest.approx(0.18, rel=1e-3)
-    assert tone_amplitude(time, wave, 9 * IF_HZ, stop) == pytest.approx(0.002, rel=0.03)
+    assert harmonic_amplitude(time, wave, IF_HZ, 20) == pytest.approx(0.18, rel=1e-3)
+    assert harmonic_amplitude(time, wave, LO_HZ, 20) == pytest.approx(0.002, rel=0.03)
 
 
 def test_tone_off_the_if_grid_fails():
     time = uneven_time(30 / IF_HZ)
-    with pytest.raises(MeasurementError):
-        tone_amplitude(time, np.sin(2 * np.pi * 2.5e9 * time), 2.5e9, 30 / IF_HZ)
+    with pytest.raises(MeasureError):
+        harmonic_amplitude(time, np.sin(2 * np.pi * 2.5e9 * time), 2.5e9, 20)
 
 
 def test_window_mean_removes_the_ripple():
     time = uneven_time(30 / IF_HZ)
     wave = 0.25 + 0.004 * np.sin(2 * np.pi * IF_HZ * time)
-    assert window_mean(time, wave, 30 / IF_HZ) == pytest.approx(0.25, abs=2e-6)
+    assert period_average(time, wave, IF_HZ, 20, 30 / IF_HZ) == pytest.approx(0.25, abs=2e-6)
 
 
 def test_window_outside_the_table_fails():
     time = uneven_time(10 / IF_HZ)
-    with pytest.raises(MeasurementError):
-        window_mean(time, np.zeros_like(time), 10 / IF_HZ, periods=20)
+    with pytest.raises(MeasureError):
+        period_average(time, np.zeros_like(time), IF_HZ, 20, 10 / IF_HZ)
 
 
 # settling
@@ -48,14 +47,14 @@ def test_settling_of_an_exponential(sign):
     wave = 0.25 + 0.002 * np.sin(2 * np.pi * IF_HZ * time)
     wave = wave + sign * 0.05 * np.exp(-np.clip(time - event, 0, None) / tau)
     expected = tau * np.log(50)
-    assert settling_time(time, wave, event, 0.25, 1e-3) == pytest.approx(expected, rel=0.02)
+    assert settling_after(time, wave, event, 0.25, 1e-3) == pytest.approx(expected, rel=0.02)
 
 
 def test_level_that_never_settles_fails():
     time = np.arange(0, 200e-9, 5e-12)
     wave = 0.25 + 0.05 * np.exp(-time / 200e-9)
-    with pytest.raises(MeasurementError):
-        settling_time(time, wave, 10e-9, 0.25, 1e-3)
+    with pytest.raises(MeasureError):
+        settling_after(time, wave, 10e-9, 0.25, 1e-3)
 
 
 # the bench's figures from made-up tables
@@ -101,7 +100,7 @@ def test_settling_takes_the_slower_side(taus):
 
 def test_falling_step_fails():
     lo, step = make_tables(10e-9, 10e-9, slope=-20e-3)
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasureError):
         post_pdet.figures(lo, step)
 
 

@@ -4,6 +4,9 @@ import math
 
 import numpy as np
 
+IF_HZ = 2.4e9
+LO_HZ = 21.6e9
+
 
 class MeasureError(RuntimeError):
     pass
@@ -48,6 +51,18 @@ def tone_amplitude(time, value, frequency, periods, points_per_period=256):
     return 2.0 * abs(spectrum[periods]) / points
 
 
+def harmonic_amplitude(time, value, tone, periods, fundamental=IF_HZ):
+    """Amplitude of a harmonic of `fundamental` over its last `periods` whole periods.
+
+    The window then holds whole periods of the fundamental and of the tone, so
+    neither leaks into the other's bin.
+    """
+    harmonic = tone / fundamental
+    if round(harmonic) < 1 or abs(harmonic - round(harmonic)) > 1e-6:
+        raise MeasureError(f"{tone:g} Hz is not a harmonic of {fundamental:g} Hz")
+    return tone_amplitude(time, value, tone, periods * round(harmonic))
+
+
 def period_average(time, value, frequency, periods=1, end=None):
     """Mean of the waveform over whole periods, ending at `end` (default: the last sample)."""
     time = np.asarray(time, dtype=float)
@@ -69,6 +84,40 @@ def moving_period_average(time, value, frequency, step):
     ends = np.arange(time[0] + period, time[-1] + 1e-18, step)
     averages = np.array([period_average(time, value, frequency, 1, end) for end in ends])
     return ends, averages
+
+
+def running_period_average(time, value, start, end, frequency=IF_HZ, points_per_period=64):
+    """Mean over one period, sliding along a uniform grid of the whole periods from `start` to `end`.
+
+    Returns the window end times and the means.
+    """
+    periods = int(np.floor((end - start) * frequency + 1e-6))
+    if periods < 1:
+        raise MeasureError(f"window {start:g} to {end:g} s holds no whole period")
+    stop = start + periods / frequency
+    if start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"window {start:g} to {end:g} s lies outside the waveform ({time[0]:g} to {time[-1]:g} s)")
+    points = periods * points_per_period
+    grid = start + np.arange(points) / (points_per_period * frequency)
+    samples = resample(time, value, start, stop, points)
+    running = np.convolve(samples, np.ones(points_per_period) / points_per_period, mode="valid")
+    return grid[points_per_period - 1:], running
+
+
+def settling_after(time, value, event, final, tolerance, frequency=IF_HZ, points_per_period=64):
+    """Time from `event` until the one-period mean stays within `tolerance` of `final`.
+
+    `final` is the settled level, taken by the caller from the end of the
+    segment. A mean still outside the band in the last period fails.
+    """
+    ends, running = running_period_average(time, value, event, time[-1], frequency, points_per_period)
+    outside = np.nonzero(np.abs(running - final) > tolerance)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last >= len(running) - points_per_period:
+        raise MeasureError(f"still {abs(running[-1] - final) * 1e3:.2f} mV from its final value at the end")
+    return float(ends[last + 1] - event)
 
 
 def gain_db(if_amplitude, source_amplitude):

@@ -10,12 +10,10 @@ import sys
 
 import numpy as np
 
-from tusmix.measure import MeasureError, latched_decisions, period_average, tone_amplitude
+from tusmix.measure import IF_HZ, LO_HZ, MeasureError, harmonic_amplitude, latched_decisions, period_average, tone_amplitude
 from tusmix.waveform import WaveformError, read_table, report, run_dir
 
 CODES = (0, 31)
-IF_HZ = 2.4e9
-LO_HZ = 21.6e9
 MARGIN_DB = 1.0
 SETTLE_S = 150e-9
 COLUMNS = ["time", "v(if)", "v(ref)", "v(x1.pdi)", "v(x1.pdr)", "v(clk)", "v(cmp)", "v(vddl)", "v(x1.xpdi.rb)"]
@@ -37,7 +35,7 @@ def check_code(table):
         errors += 1
 
     rectifier = table["v(x1.xpdi.rb)"]
-    residue = tone_amplitude(time, rectifier, LO_HZ, periods * 9) / tone_amplitude(time, rectifier, IF_HZ, periods)
+    residue = harmonic_amplitude(time, rectifier, LO_HZ, periods) / harmonic_amplitude(time, rectifier, IF_HZ, periods)
     return {
         "errors": errors,
         "decisions": len(decisions),

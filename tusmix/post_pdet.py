@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from tusmix.detector import IF_HZ, MeasurementError, settling_time, tone_amplitude, window_mean
+from tusmix.measure import IF_HZ, LO_HZ, MeasureError, harmonic_amplitude, period_average, settling_after
 from tusmix.waveform import WaveformError, read_table, report, run_dir
 
 # event times, as set in benches/pdet.sp
@@ -14,27 +14,29 @@ DOWN = 1.2e-6
 LO_RUN_END = 150e-9
 STEP_DB = 0.5
 SETTLE_V = 1e-3
+WINDOW_PERIODS = 20
 
 
 def figures(lo_table, step_table):
-    out_if = window_mean(lo_table["time"], lo_table["v(out_if)"], LO_RUN_END)
-    out_ref = window_mean(lo_table["time"], lo_table["v(out_ref)"], LO_RUN_END)
-    rectifier_if = tone_amplitude(lo_table["time"], lo_table["v(xif.rb)"], IF_HZ, LO_RUN_END)
-    rectifier_lo = tone_amplitude(lo_table["time"], lo_table["v(xif.rb)"], 9 * IF_HZ, LO_RUN_END)
+    lo_time = lo_table["time"]
+    out_if = period_average(lo_time, lo_table["v(out_if)"], IF_HZ, WINDOW_PERIODS, LO_RUN_END)
+    out_ref = period_average(lo_time, lo_table["v(out_ref)"], IF_HZ, WINDOW_PERIODS, LO_RUN_END)
+    rectifier_if = harmonic_amplitude(lo_time, lo_table["v(xif.rb)"], IF_HZ, WINDOW_PERIODS)
+    rectifier_lo = harmonic_amplitude(lo_time, lo_table["v(xif.rb)"], LO_HZ, WINDOW_PERIODS)
 
     time = step_table["time"]
     before, after, settle_up, settle_step = {}, {}, [], []
     for side in ("v(out_if)", "v(out_ref)"):
-        before[side] = window_mean(time, step_table[side], STEP)
-        after[side] = window_mean(time, step_table[side], DOWN)
+        before[side] = period_average(time, step_table[side], IF_HZ, WINDOW_PERIODS, STEP)
+        after[side] = period_average(time, step_table[side], IF_HZ, WINDOW_PERIODS, DOWN)
         powerup = time < STEP
-        settle_up.append(settling_time(time[powerup], step_table[side][powerup], VDET_ON, before[side], SETTLE_V))
+        settle_up.append(settling_after(time[powerup], step_table[side][powerup], VDET_ON, before[side], SETTLE_V))
         stepped = (time >= STEP - 1 / IF_HZ) & (time < DOWN)
-        settle_step.append(settling_time(time[stepped], step_table[side][stepped], STEP, after[side], SETTLE_V))
+        settle_step.append(settling_after(time[stepped], step_table[side][stepped], STEP, after[side], SETTLE_V))
 
     rise = [after[side] - before[side] for side in before]
     if min(rise) <= 0:
-        raise MeasurementError("OUT did not rise with the 0.5 dB step")
+        raise MeasureError("OUT did not rise with the 0.5 dB step")
     offset = before["v(out_if)"] - before["v(out_ref)"]
     return {
         "out_if_v": out_if,
@@ -56,7 +58,7 @@ def main():
         lo_table = read_table(folder / "pdet_lo.txt", ("time", "v(out_if)", "v(out_ref)", "v(xif.rb)"))
         step_table = read_table(folder / "pdet_step.txt", ("time", "v(out_if)", "v(out_ref)"))
         return figures(lo_table, step_table)
-    return report("post_pdet", compute, (WaveformError, MeasurementError))
+    return report("post_pdet", compute, (WaveformError, MeasureError))
 
 
 if __name__ == "__main__":
