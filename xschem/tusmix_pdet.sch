@@ -69,10 +69,10 @@ C {lab_pin.sym} 580 900 0 0 {name=l31 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 620 930 2 0 {name=l32 sig_type=std_logic lab=ac}
 C {lab_pin.sym} 620 900 2 0 {name=l33 sig_type=std_logic lab=VSS}
 T {cascode: Q1 sees no Miller gain, so its area spread hardly reaches f2} 540 950 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 900 900 0 0 {name=R6 w=2e-06 l=1.516e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 900 0 0 {name=R6 w=2e-06 l=1.902e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 870 0 0 {name=l34 sig_type=std_logic lab=gs}
 C {lab_pin.sym} 900 930 0 0 {name=l35 sig_type=std_logic lab=ao}
-T {2 k load: low gain (about 2 at 2.4 GHz), pole near 8 GHz set mostly by resistors} 840 950 0 0 0.15 0.15 {}
+T {2.5 k load: gain about 2.5 at 2.4 GHz, collector pole near 8 GHz} 840 950 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 900 0 0 {name=C5 model=cap_cmim w=1e-05 l=1e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 870 0 0 {name=l36 sig_type=std_logic lab=ao}
 C {lab_pin.sym} 1200 930 0 0 {name=l37 sig_type=std_logic lab=bb}
@@ -94,10 +94,10 @@ C {lab_pin.sym} 580 1350 0 0 {name=l45 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 620 1380 2 0 {name=l46 sig_type=std_logic lab=bc}
 C {lab_pin.sym} 620 1350 2 0 {name=l47 sig_type=std_logic lab=VSS}
 T {cascode, as Q7} 540 1400 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 900 1350 0 0 {name=R9 w=2e-06 l=2.673e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 1350 0 0 {name=R9 w=2e-06 l=2.288e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 1320 0 0 {name=l48 sig_type=std_logic lab=gs}
 C {lab_pin.sym} 900 1380 0 0 {name=l49 sig_type=std_logic lab=bo}
-T {3.5 k load: 0.7 V drop keeps Q8 under 1.4 V with the 0.25 V swing at 2.7 V} 840 1400 0 0 0.15 0.15 {}
+T {3 k load, 0.6 V drop: Q8 does not saturate on the troughs at 2.3 V and 85 C} 840 1400 0 0 0.15 0.15 {}
 T {detector supply and cascode bias} -60 1680 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=R10 w=2e-06 l=2.816e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1770 0 0 {name=l50 sig_type=std_logic lab=VDET}
