@@ -30,7 +30,7 @@ T {1 k, second LO section, as R1} 540 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C2 model=cap_cmim w=1.826e-06 l=1.826e-06 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 0 {name=l12 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 900 30 0 0 {name=l13 sig_type=std_logic lab=VSS}
-T {5 fF: the cascoded stage A adds about 5 fF here} 840 50 0 0 0.15 0.15 {}
+T {5 fF: with its cascode, stage A adds only a few fF here} 840 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C3 model=cap_cmim w=1e-05 l=1e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l14 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 1200 30 0 0 {name=l15 sig_type=std_logic lab=ab}
@@ -102,7 +102,7 @@ T {detector supply and cascode bias} -60 1680 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=R10 w=2e-06 l=2.816e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1770 0 0 {name=l50 sig_type=std_logic lab=VDET}
 C {lab_pin.sym} 0 1830 0 0 {name=l51 sig_type=std_logic lab=gs}
-T {400 ohm, 2 ns with C6: filters VDET and slows its edges for the coupling caps} -60 1850 0 0 0.15 0.15 {}
+T {400 ohm, 1 ns with C6: filters VDET for the stages} -60 1850 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 300 1800 0 0 {name=C6 model=cap_cmim w=4.082e-05 l=4.082e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1770 0 0 {name=l52 sig_type=std_logic lab=gs}
 C {lab_pin.sym} 300 1830 0 0 {name=l53 sig_type=std_logic lab=VSS}
@@ -110,7 +110,7 @@ T {2.5 pF} 240 1850 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 600 1800 0 0 {name=R18 w=5e-07 l=9.314e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1770 0 0 {name=l54 sig_type=std_logic lab=gs}
 C {lab_pin.sym} 600 1830 0 0 {name=l55 sig_type=std_logic lab=vc}
-T {vc at 0.76 of gs: Q1 and Q2 keep 0.4 V at the slow corner, Q7 and Q8 stay under 1.4 V at 2.7 V} 540 1850 0 0 0.15 0.15 {}
+T {vc at 0.76 of gs: Q1 and Q2 stay out of saturation at the slow corner, Q7 and Q8 under 1.4 V at 2.7 V} 540 1850 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 900 1800 0 0 {name=R19 w=5e-07 l=0.0002955 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 1770 0 0 {name=l56 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 900 1830 0 0 {name=l57 sig_type=std_logic lab=VSS}
@@ -133,7 +133,7 @@ T {10 k sink, 80 uA: less lets the follower slew on the falling half} 240 2300 0
 C {sg13g2_pr/rppd.sym} 600 2250 0 0 {name=R21 w=1e-06 l=4.809e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 2220 0 0 {name=l66 sig_type=std_logic lab=gs}
 C {lab_pin.sym} 600 2280 0 0 {name=l67 sig_type=std_logic lab=fc}
-T {12.5 k: fc near 1.4 V, Q9 under 1.4 V at 2.7 V} 540 2300 0 0 0.15 0.15 {}
+T {12.5 k: fc about 1.3 V, Q9 under 1.4 V at 2.7 V} 540 2300 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 900 2250 0 0 {name=C14 model=cap_cmim w=2.582e-05 l=2.582e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 2220 0 0 {name=l68 sig_type=std_logic lab=fc}
 C {lab_pin.sym} 900 2280 0 0 {name=l69 sig_type=std_logic lab=VSS}
@@ -154,7 +154,7 @@ T {50 k from VBD; 4 um wide, since its ratio to R13 sets OUT} -60 2950 0 0 0.15 
 C {sg13g2_pr/cap_cmim.sym} 300 2900 0 0 {name=C15 model=cap_cmim w=8.165e-06 l=8.165e-06 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 2870 0 0 {name=l76 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 300 2930 0 0 {name=l77 sig_type=std_logic lab=VSS}
-T {0.1 pF with R17 and R13: 4 ns, keeps the rb signal off VBD} 240 2950 0 0 0.15 0.15 {}
+T {0.1 pF, about 5 ns with R17 and R13: keeps the rb signal off VBD} 240 2950 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 600 2900 0 0 {name=R13 w=2e-06 l=0.0004034 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 2870 0 0 {name=l78 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 600 2930 0 0 {name=l79 sig_type=std_logic lab=VSS}
@@ -191,11 +191,11 @@ T {rectifier 4 of 4} 840 3400 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1200 3350 0 0 {name=R14 w=5e-07 l=0.0001126 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 3320 0 0 {name=l98 sig_type=std_logic lab=VDET}
 C {lab_pin.sym} 1200 3380 0 0 {name=l99 sig_type=std_logic lab=rc}
-T {rectifier collector at VDET / 2, VCE under 1.35 V} 1140 3400 0 0 0.15 0.15 {}
+T {58 k: rectifier collector at VDET / 2, VCE under 1.35 V} 1140 3400 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 3550 0 0 {name=R15 w=5e-07 l=0.0001126 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 3520 0 0 {name=l100 sig_type=std_logic lab=rc}
 C {lab_pin.sym} 0 3580 0 0 {name=l101 sig_type=std_logic lab=VSS}
-T {30 k, as R14} -60 3600 0 0 0.15 0.15 {}
+T {58 k, as R14} -60 3600 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 300 3550 0 0 {name=C8 model=cap_cmim w=2.582e-05 l=2.582e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 3520 0 0 {name=l102 sig_type=std_logic lab=rc}
 C {lab_pin.sym} 300 3580 0 0 {name=l103 sig_type=std_logic lab=VSS}
