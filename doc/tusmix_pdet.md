@@ -16,6 +16,15 @@ The pair offset is what the trim loop sees, so most sizes in the block are set b
 
 The resistors came next. The first cut's rhigh divider at the rectifier base and the narrow emitter resistors gave 3.0 mV sigma between the copies on their own. The emitter resistors are now 4 um wide, the loads and filter resistors 2 um. The rectifier base divider (R17 over R13) is rhigh, 4 and 2 um wide, because it may draw only about 3 uA from VBD. R12 isolates rb from the divider's own capacitance (about 100 fF for R13), which would otherwise load the follower at 2.4 GHz.
 
+The table splits the pair offset by device type. Each figure comes from the offset bench with the same 30 seeds at tt, with the mismatch of one device type left on and the others at their typical models.
+
+| Mismatch on | First cut (mV sigma) | This cut (mV sigma) |
+|---|---|---|
+| HBTs only | 5.29 | 1.56 |
+| Resistors only | 3.00 | 0.71 |
+| Capacitors only | 0.09 | not run |
+| All | 6.58 | 2.15 |
+
 The follower is needed because the rectifier input (about 20 fF) would halve stage B's gain. It must discharge that capacitance on the falling half of each IF period, which takes its 80 uA. With less current the follower slews and the slope drops.
 
 ## Bias and supplies
