@@ -94,4 +94,4 @@ The slope at the fast corner and 2.3 V is 15.2 mV/dB, so the margin there is sma
 
 Three HBTs per copy are new in this cut (Q7, Q8 and Q9). The macro's headroom bench does not read their VCE yet, and the powerdown bench does not list their bases (vc and bo), so tests/test_probes.py fails until both benches list them. The rectifier's VCE in the headroom bench is unchanged.
 
-The bench steps the level up only. The bench uses an ideal 0.2 pF capacitor for the comparator gates, so kickback is not covered.
+The bench steps the level up only, and it uses an ideal 0.2 pF capacitor for the comparator gates, so kickback is not covered. In the macro's calcheck run at tt (code 0 only, since the run stopped at its 30-minute limit before code 31) the 50 MHz clock moves both outputs by about 20 mV within single IF periods. Averaged over whole clock periods, the IF-side output is within 1 mV of its final level 45 ns after the LO starts and the REF side after 31 ns, so that bench could be shorter than its 150 ns settling allowance.
