@@ -42,7 +42,7 @@ save v(if) v(ref) v(x1.pdi) v(x1.pdr) v(clk) v(cmp) v(vddl) v(x1.xpdi.rb)
 foreach setting 0 31
   alterparam code = $setting
   reset
-  tran 2p 230n 0 2p
+  tran 2p 150n 0 2p
   wrdata calcheck_{$setting}.txt v(if) v(ref) v(x1.pdi) v(x1.pdr) v(clk) v(cmp) v(vddl) v(x1.xpdi.rb)
   destroy all
 end

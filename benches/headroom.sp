@@ -32,7 +32,7 @@ rload if 0 200
 cload if 0 150f
 
 .control
-save v(x1.ifn) v(x1.pdi) v(x1.pdr) v(x1.vbbl) v(x1.vbdet) v(x1.vbrf) v(x1.xbias.d0) v(x1.xbias.d1) v(x1.xbias.d2) v(x1.xbias.d3) v(x1.xbias.d4) v(x1.xbias.eaa) v(x1.xbias.eab) v(x1.xbias.eac) v(x1.xbias.ead) v(x1.xbias.eb) v(x1.xbias.ec) v(x1.xbias.ed0) v(x1.xbias.ed1) v(x1.xbias.ed2) v(x1.xbias.ed3) v(x1.xbias.ed4a) v(x1.xbias.ed4b) v(x1.xbias.edt) v(x1.xbias.ef) v(x1.xbias.em0) v(x1.xbias.em1) v(x1.xbias.nc) v(x1.xbias.nf) v(x1.xbias.nm) v(x1.xcore.c1) v(x1.xcore.cb) v(x1.xcore.e1a) v(x1.xcore.e1b) v(x1.xcore.e1c) v(x1.xcore.e1d) v(x1.xcore.eba) v(x1.xcore.ebb) v(x1.xcore.ebc) v(x1.xifbuf.cf) v(x1.xifbuf.ck) v(x1.xifbuf.ef) v(x1.xifbuf.es) v(x1.xifbuf.esr) v(x1.xifbuf.sb) v(x1.xpdi.ac) v(x1.xpdi.ae) v(x1.xpdi.bc) v(x1.xpdi.be) v(x1.xpdi.rc) v(x1.xpdr.ac) v(x1.xpdr.ae) v(x1.xpdr.bc) v(x1.xpdr.be) v(x1.xpdr.rc)
+save v(x1.ifn) v(x1.pdi) v(x1.pdr) v(x1.vbbl) v(x1.vbdet) v(x1.vbrf) v(x1.xbias.d0) v(x1.xbias.d1) v(x1.xbias.d2) v(x1.xbias.d3) v(x1.xbias.d4) v(x1.xbias.eaa) v(x1.xbias.eab) v(x1.xbias.eac) v(x1.xbias.ead) v(x1.xbias.eb) v(x1.xbias.ec) v(x1.xbias.ed0) v(x1.xbias.ed1) v(x1.xbias.ed2) v(x1.xbias.ed3) v(x1.xbias.ed4a) v(x1.xbias.ed4b) v(x1.xbias.edt) v(x1.xbias.ef) v(x1.xbias.em0) v(x1.xbias.em1) v(x1.xbias.nc) v(x1.xbias.nf) v(x1.xbias.nm) v(x1.xcore.c1) v(x1.xcore.cb) v(x1.xcore.e1a) v(x1.xcore.e1b) v(x1.xcore.e1c) v(x1.xcore.e1d) v(x1.xcore.eba) v(x1.xcore.ebb) v(x1.xcore.ebc) v(x1.xifbuf.cf) v(x1.xifbuf.ck) v(x1.xifbuf.ef) v(x1.xifbuf.es) v(x1.xifbuf.esr) v(x1.xifbuf.sb) v(x1.xpdi.ac) v(x1.xpdi.ae) v(x1.xpdi.ao) v(x1.xpdi.bc) v(x1.xpdi.be) v(x1.xpdi.bo) v(x1.xpdi.fc) v(x1.xpdi.fe) v(x1.xpdi.rc) v(x1.xpdr.ac) v(x1.xpdr.ae) v(x1.xpdr.ao) v(x1.xpdr.bc) v(x1.xpdr.be) v(x1.xpdr.bo) v(x1.xpdr.fc) v(x1.xpdr.fe) v(x1.xpdr.rc)
 tran 3p 530n 0 3p
 
 * steady states: window name, start, end
@@ -116,8 +116,14 @@ let vce = vecmax(v(x1.vbdet)-v(x1.xbias.edt))
 echo "hbt x1.xbias.xqdt $&vce"
 let vce = vecmax(v(x1.xpdi.ac)-v(x1.xpdi.ae))
 echo "hbt x1.xpdi.xq1 $&vce"
+let vce = vecmax(v(x1.xpdi.ao)-v(x1.xpdi.ac))
+echo "hbt x1.xpdi.xq7 $&vce"
 let vce = vecmax(v(x1.xpdi.bc)-v(x1.xpdi.be))
 echo "hbt x1.xpdi.xq2 $&vce"
+let vce = vecmax(v(x1.xpdi.bo)-v(x1.xpdi.bc))
+echo "hbt x1.xpdi.xq8 $&vce"
+let vce = vecmax(v(x1.xpdi.fc)-v(x1.xpdi.fe))
+echo "hbt x1.xpdi.xq9 $&vce"
 let vce = vecmax(v(x1.xpdi.rc)-v(x1.pdi))
 echo "hbt x1.xpdi.xq3 $&vce"
 let vce = vecmax(v(x1.xpdi.rc)-v(x1.pdi))
@@ -128,8 +134,14 @@ let vce = vecmax(v(x1.xpdi.rc)-v(x1.pdi))
 echo "hbt x1.xpdi.xq6 $&vce"
 let vce = vecmax(v(x1.xpdr.ac)-v(x1.xpdr.ae))
 echo "hbt x1.xpdr.xq1 $&vce"
+let vce = vecmax(v(x1.xpdr.ao)-v(x1.xpdr.ac))
+echo "hbt x1.xpdr.xq7 $&vce"
 let vce = vecmax(v(x1.xpdr.bc)-v(x1.xpdr.be))
 echo "hbt x1.xpdr.xq2 $&vce"
+let vce = vecmax(v(x1.xpdr.bo)-v(x1.xpdr.bc))
+echo "hbt x1.xpdr.xq8 $&vce"
+let vce = vecmax(v(x1.xpdr.fc)-v(x1.xpdr.fe))
+echo "hbt x1.xpdr.xq9 $&vce"
 let vce = vecmax(v(x1.xpdr.rc)-v(x1.pdr))
 echo "hbt x1.xpdr.xq3 $&vce"
 let vce = vecmax(v(x1.xpdr.rc)-v(x1.pdr))
