@@ -47,7 +47,7 @@ the schematic itself.
 (scratch, larger Q2) the gain rose from 6.2 dB at 0.24 mA to 12.0 dB at 0.76 mA
 and only to 12.5 dB at 1.16 mA. The codes are therefore placed at about 0.2 to
 0.55 mA programmed, 0.29 to 0.70 mA with the LO on, where the law still rises.
-RA (460 um of rsil) sets the top and RM (1480 um) the span.
+RA (440 um of rsil) sets the top and RM (1480 um) the span.
 
 **A cascoded bleeder halved the trim range.** A cascode on VCAS over the bleeder
 raised the gain at tt by 2.7 dB at code 0 and by 1.4 dB at code 31 (scratch),
@@ -62,9 +62,18 @@ at code 31 the bleeder's emitters sat only 20 to 30 mV above VSS. The headroom
 run at slow and 2.7 V on the first resized design gave 1.66 V on the bleeder.
 Three changes fixed it: the 570 ohm emitter resistors halve the LO-driven part
 of Q1's current and so the rise; the bleeder now carries more of the load at
-every code, mirrored at about 1.4 from its reference (REB 215 ohm against
-460 ohm in each of three legs); and a common 600 ohm rppd resistor (RBC) feeds
-the bleeder collectors, so that they sit 0.2 to 0.6 V below the IF node.
+every code, mirrored at about 1.6 from its reference (REB 180 ohm against
+460 ohm in each of three legs); and a common 450 ohm rppd resistor (RBC) feeds
+the bleeder collectors, so that they sit 0.25 to 0.5 V below the IF node.
+
+**The IF node rose by 0.11 to 0.16 V from code 0 to code 31.** With REB at
+215 to 300 ohm the bleeder gave up more current than Q1 took, and at ss,
+-20 C and 2.7 V the IF node reached 1.47 to 1.49 V at code 31 on the signal
+path (extracted core, 1 ps step), over the 1.45 V ceiling of the window. A
+smaller REB flattened it, against the first guess from the resistor ratios,
+because the reference and the bleeder legs run at different current
+densities. REB is now 180 ohm and RB 310 um (320 um in the final cut), which hold the IF node at 1.13 to
+1.31 V at codes 0 and 31 at tt, slow, fast and slow at 2.7 V in the same runs.
 
 **Extraction cost 1.4 dB.** With tusmix_core drawn and extracted, the signal path
 gave 9.13 dB at code 31 at tt against 10.54 dB for the schematic (1 ps step).

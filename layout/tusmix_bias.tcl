@@ -6,8 +6,8 @@ file mkdir $out
 set kit $::env(PDK_ROOT)/ihp-sg13g2
 
 # Feed resistor lengths in um, and the number of straight pieces each is drawn in
-set ra_length 460
-set rb_length 400
+set ra_length 440
+set rb_length 320
 set rm_length 1480
 set ra_pieces 4
 set rb_pieces 5
@@ -32,7 +32,7 @@ set devices [list \
     rsil_rb_h rsil "w=1u l=${rb_piece}u" 1 \
     rsil_rm_h rsil "w=1u l=${rm_piece}u" 1 \
     rppd_unit rppd "w=0.5u l=19.44u" 0 \
-    rppd_reb rppd "w=2u l=1.59u" 0 \
+    rppd_reb rppd "w=2u l=1.3u" 0 \
     rppd_rcf rppd "w=0.5u l=8.6u" 0 \
     rppd_rec rppd "w=0.5u l=1.57u" 0 \
     rppd_rci rppd "w=1u l=1.8u" 0 \
@@ -479,12 +479,12 @@ rect metal1 [expr {$xb - 0.925}] [expr {$yb - 1.26}] [expr {$xb - 0.625}] [expr 
 rect metal1 [expr {$xb - 0.25}] [expr {$yb + 1.01}] [expr {$xb + 0.25}] [expr {$yb + 3.0}]
 hwire metal1 $xvbbl $xb [expr {$yb + 2.7}]
 stack 1 5 $xvbbl [expr {$yb + 2.7}]
-place rppd_reb [expr {$xb - 1.0}] [expr {$yb - 6.71}]
+place rppd_reb [expr {$xb - 1.0}] [expr {$yb - 6.42}]
 rect metal1 [expr {$xb - 0.5}] [expr {$yb - 4.99}] [expr {$xb + 0.5}] [expr {$yb - 4.3}]
 stack 1 2 [expr {$xb}] [expr {$yb - 4.6}] 0.25
 rect metal2 [expr {$xb - 0.25}] [expr {$yb - 4.85}] [expr {$xb + 0.25}] [expr {$yb - 0.5}]
 tag EB metal2 $xb [expr {$yb - 3.0}]
-rect metal1 [expr {$xb - 0.98}] [expr {$yrail - 0.4}] [expr {$xb + 0.98}] [expr {$yb - 6.84}]
+rect metal1 [expr {$xb - 0.98}] [expr {$yrail - 0.4}] [expr {$xb + 0.98}] [expr {$yb - 6.55}]
 rect metal1 $x1 [expr {$yrail - 0.4}] [expr {$xb + 0.98}] [expr {$yrail + 0.4}]
 place ptap1 [expr {$xb + 2.0}] [expr {$yrail - 0.39}]
 rect metal1 [expr {$xb + 0.98}] [expr {$yrail - 0.4}] [expr {$xb + 2.78}] [expr {$yrail + 0.4}]

@@ -25,7 +25,7 @@ for name, kind, params in [
         ("rsil_146", "rsil", {"w": "1u", "l": "146u"}),
         ("rppd_4", "rppd", {"w": "0.5u", "l": "4u"}),
         ("rppd_3p4", "rppd", {"w": "2u", "l": "3.4u"}),
-        ("rppd_2p3", "rppd", {"w": "1u", "l": "2.3u"}),
+        ("rppd_1p73", "rppd", {"w": "1u", "l": "1.73u"}),
         ("cmim_18", "cmim", {"w": "18u", "l": "18u"}),
         ("cmim_8p2", "cmim", {"w": "8.2u", "l": "8.2u"}),
         ("cmim_6p3", "cmim", {"w": "6.3u", "l": "6.3u"}),
@@ -258,11 +258,11 @@ foreach {c net} {116 EBA 124 EBB 132 EBC} {
 # RBC from the bleeder collectors to the IF node
 rect metal2 115.5 75.4 137.8 76.0
 tag CB metal2 128.0 75.7
-place rppd_2p3 138.0 78.3 90
+place rppd_1p73 138.0 78.3 90
 rect metal1 137.2 75.4 137.87 78.28
 stack 1 2 137.5 75.7
-rect metal1 140.43 75.4 141.1 78.28
-stack 1 2 140.8 75.7
+rect metal1 139.86 75.4 140.53 78.28
+stack 1 2 140.23 75.7
 
 # RBB from VBBL to the bleeder bases
 place rppd_4 102.75 62.0

@@ -20,10 +20,10 @@ C {iopin.sym} -200 360 0 0 {name=p13 lab=VCAS}
 C {iopin.sym} -200 390 0 0 {name=p14 lab=VBEF}
 C {iopin.sym} -200 420 0 0 {name=p15 lab=VBDET}
 T {reference for Q1 (VBRF)} 0 -10 0 0 0.3 0.3 {}
-C {sg13g2_pr/rsil.sym} 100 80 0 0 {name=RA model=rsil spiceprefix=X w=1u l=460u b=0 m=1 body=VSS}
+C {sg13g2_pr/rsil.sym} 100 80 0 0 {name=RA model=rsil spiceprefix=X w=1u l=440u b=0 m=1 body=VSS}
 C {lab_pin.sym} 100 50 0 1 {name=l1 lab=VBIAS}
 C {lab_pin.sym} 100 110 0 1 {name=l2 lab=VBRF}
-T {about 3.2k, 0.47 mA, drawn like RL so the load drop tracks VDD and the rsil corner} 130 120 0 0 0.15 0.15 {}
+T {about 3.1k, 0.49 mA, drawn like RL so the load drop tracks VDD and the rsil corner} 130 120 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 420 80 0 0 {name=QAA model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 440 50 0 1 {name=l500 lab=VBRF}
 C {lab_pin.sym} 400 80 0 0 {name=l501 lab=VBRF}
@@ -69,20 +69,20 @@ C {lab_pin.sym} 1380 170 0 1 {name=l710 lab=EAD}
 C {lab_pin.sym} 1380 230 0 1 {name=l711 lab=VSS}
 T {as REAA} 1410 240 0 0 0.15 0.15 {}
 T {reference for the bleeder (VBBL)} 0 250 0 0 0.3 0.3 {}
-C {sg13g2_pr/rsil.sym} 100 340 0 0 {name=RB model=rsil spiceprefix=X w=1u l=400u b=0 m=1 body=VSS}
+C {sg13g2_pr/rsil.sym} 100 340 0 0 {name=RB model=rsil spiceprefix=X w=1u l=320u b=0 m=1 body=VSS}
 C {lab_pin.sym} 100 310 0 1 {name=l11 lab=VBIAS}
 C {lab_pin.sym} 100 370 0 1 {name=l12 lab=VBBL}
-T {about 2.8k, 0.55 mA at code 0, drawn like RL} 130 380 0 0 0.15 0.15 {}
+T {about 2.2k, 0.7 mA at code 0, drawn like RL} 130 380 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 420 340 0 0 {name=QB model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 440 310 0 1 {name=l13 lab=VBBL}
 C {lab_pin.sym} 400 340 0 0 {name=l14 lab=VBBL}
 C {lab_pin.sym} 440 370 0 1 {name=l15 lab=EB}
 C {lab_pin.sym} 440 340 0 1 {name=l16 lab=VSS}
 T {bleeder reference diode} 450 380 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 740 340 0 0 {name=REB model=rppd spiceprefix=X w=2u l=1.59u b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 740 340 0 0 {name=REB model=rppd spiceprefix=X w=2u l=1.3u b=0 m=1 body=VSS}
 C {lab_pin.sym} 740 310 0 1 {name=l17 lab=EB}
 C {lab_pin.sym} 740 370 0 1 {name=l18 lab=VSS}
-T {about 215 ohm, with the three RBE in the core a 1.4 mirror, so the bleeder gives up what Q1 takes with the LO on; VBBL stays under 1.1 V for the switches} 770 380 0 0 0.15 0.15 {}
+T {about 180 ohm, with the three RBE in the core a 1.6 mirror, so the bleeder gives up what Q1 takes with the LO on; VBBL stays under 1.1 V for the switches} 770 380 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1060 340 0 0 {name=CB model=cap_cmim spiceprefix=X w=20u l=20u m=1}
 C {lab_pin.sym} 1060 310 0 1 {name=l19 lab=VBBL}
 C {lab_pin.sym} 1060 370 0 1 {name=l20 lab=VSS}

@@ -107,7 +107,7 @@ C {lab_pin.sym} 120 1230 0 1 {name=l200 lab=CB}
 C {lab_pin.sym} 80 1260 0 0 {name=l201 lab=BB}
 C {lab_pin.sym} 120 1290 0 1 {name=l202 lab=EBA}
 C {lab_pin.sym} 120 1260 0 1 {name=l203 lab=VSS}
-T {carries the load current that Q1 gives up with the code, three instances for 1.4 times the reference} 130 1300 0 0 0.15 0.15 {}
+T {carries the load current that Q1 gives up with the code, three instances for 1.6 times the reference} 130 1300 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 420 1260 0 0 {name=RBEA model=rppd spiceprefix=X w=2u l=3.4u b=0 m=1 body=VSS}
 C {lab_pin.sym} 420 1230 0 1 {name=l204 lab=EBA}
 C {lab_pin.sym} 420 1290 0 1 {name=l205 lab=VSS}
@@ -136,7 +136,7 @@ C {sg13g2_pr/rppd.sym} 740 1260 0 0 {name=RBB model=rppd spiceprefix=X w=0.5u l=
 C {lab_pin.sym} 740 1230 0 1 {name=l218 lab=VBBL}
 C {lab_pin.sym} 740 1290 0 1 {name=l219 lab=BB}
 T {2.2k base feed from VBBL} 770 1300 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1060 1260 0 0 {name=RBC model=rppd spiceprefix=X w=1u l=2.3u b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 1060 1260 0 0 {name=RBC model=rppd spiceprefix=X w=1u l=1.73u b=0 m=1 body=VSS}
 C {lab_pin.sym} 1060 1230 0 1 {name=l290 lab=IFN}
 C {lab_pin.sym} 1060 1290 0 1 {name=l291 lab=CB}
-T {600 ohm drops 0.3 to 0.6 V, so the bleeder stays near 1 V when the LO is absent and the IF node rises} 1090 1300 0 0 0.15 0.15 {}
+T {450 ohm drops 0.25 to 0.5 V, so the bleeder stays near 1.2 V when the LO is absent and the IF node rises} 1090 1300 0 0 0.15 0.15 {}
