@@ -48,18 +48,18 @@ gainlaw: netlists layout
 	python3 -m tusmix.gainlaw --corner tt --out doc
 
 # the law at slow and fast, and at tt with the input inductor at 80% and 120%, on the signal path alone
-gainlaw-corners: netlists
-	python3 -m tusmix.gainlaw --bench core --corner slow --out doc
-	python3 -m tusmix.gainlaw --bench core --corner fast --out doc
-	python3 -m tusmix.gainlaw --bench core --corner tt --lscale 0.8 --out doc
-	python3 -m tusmix.gainlaw --bench core --corner tt --lscale 1.2 --out doc
+gainlaw-corners: netlists layout
+	python3 -m tusmix.gainlaw --bench core --tmax 1e-12 --corner slow --out doc
+	python3 -m tusmix.gainlaw --bench core --tmax 1e-12 --corner fast --out doc
+	python3 -m tusmix.gainlaw --bench core --tmax 1e-12 --corner tt --lscale 0.8 --out doc
+	python3 -m tusmix.gainlaw --bench core --tmax 1e-12 --corner tt --lscale 1.2 --out doc
 
 # mixer gain at codes 0 and 31 against the maximum time step, 0.25 ps as the reference
-convergence: netlists
+convergence: netlists layout
 	python3 -m tusmix.convergence --corner tt --out doc
 
 # each block's shortest bench at the crossings of the corner ranges
-crossings: netlists
+crossings: netlists layout
 	python3 -m tusmix.crossings --out doc/crossings.rst
 
 clean:

@@ -6,7 +6,7 @@ file mkdir $out
 set kit $::env(PDK_ROOT)/ihp-sg13g2
 
 # Feed resistor lengths in um, and the number of straight pieces each is drawn in
-set ra_length 440
+set ra_length 430
 set rb_length 320
 set rm_length 1480
 set ra_pieces 4

@@ -29,7 +29,7 @@ for name, kind, params in [
         ("cmim_18", "cmim", {"w": "18u", "l": "18u"}),
         ("cmim_8p2", "cmim", {"w": "8.2u", "l": "8.2u"}),
         ("cmim_6p3", "cmim", {"w": "6.3u", "l": "6.3u"}),
-        ("cmim_4p08", "cmim", {"w": "4.08u", "l": "4.08u"})]:
+        ("cmim_3p46", "cmim", {"w": "3.46u", "l": "3.46u"})]:
     made = layout.create_cell(kind, "SG13_dev", params)
     layout.create_cell(name).copy_tree(made)
 layout.cleanup()
@@ -226,11 +226,11 @@ place rsil_146 3.0 84.0 90
 pin VLOAD metal1 0.5 83.02 2.93 83.98
 
 # CIF, bottom plate to VSS
-place cmim_4p08 140.0 50.0
-rect metal6 142.28 53.0 143.92 59.32
-stack 2 6 143.1 58.5
-rect metal3 142.8 58.2 143.4 63.6
-rect metal5 144.4 51.8 151.4 52.8
+place cmim_3p46 140.0 50.0
+rect metal6 141.76 51.0 143.40 59.32
+stack 2 6 142.58 58.5
+rect metal3 142.28 58.2 142.88 63.6
+rect metal5 143.8 51.8 151.4 52.8
 stack 1 5 151.0 52.3
 
 # Bleeder: QBA..QBC with a dummy at each end, emitter resistors below

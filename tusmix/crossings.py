@@ -28,12 +28,12 @@ CORNERS = {
 
 # block, bench, extra --at, figures worth a column
 BENCHES = [
-    ("signal path", "core", ["--at", "code=0,16,31"], ["gain_db", "iq1_ma", "power_mw"]),
+    ("signal path", "core", ["--at", "code=0,16,31", "--at", "tmax=1e-12"], ["gain_db", "iq1_ma", "ifn_dc_v", "power_mw"]),
     ("tusmix_pwr", "pwr", [], ["t_vload_off_ns", "t_vbias_off_after_vload_ns", "t_vdbias_off_after_vdet_ns",
                                 "t_fc_ns", "drop_vload_mv"]),
     ("tusmix_pwr and every base", "powerdown", [], ["idd_ua", "vb_max_v", "t_lines_low_ns"]),
     ("tusmix_pdet", "pdet", [], ["out_if_v", "slope_mv_db", "lo_residue_pct", "vce_max_v", "offset_mv"]),
-    ("tusmix_cmp", "comparator_speed", [], None),
+    ("tusmix_cmp", "comparator", [], None),
 ]
 LINE = re.compile(r"^(\S+) (\S+)((?: \S+=\S+)*): (.*)$")
 
@@ -79,7 +79,10 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", default="4")
     parser.add_argument("--out", default="doc/crossings.rst")
+    parser.add_argument("--only", nargs="*", default=None, help="benches to run again; the others keep their last sections")
     args = parser.parse_args()
+    sections_folder = Path("build/crossings_sections")
+    sections_folder.mkdir(parents=True, exist_ok=True)
 
     copy = Path("build/crossings")
     if copy.exists():
@@ -89,8 +92,10 @@ def main():
     config = copy / "signoff/tusmix.toml"
     config.write_text(config.read_text() + corner_entries())
 
-    sections, failed = [], []
+    failed = []
     for block, bench, extra, columns in BENCHES:
+        if args.only is not None and bench not in args.only:
+            continue
         run = subprocess.run(["signoff", "sim", "signoff/tusmix.toml", bench, "--corner", ",".join(CORNERS),
                               "--samples", "0", "-j", args.jobs, *extra], cwd=copy, capture_output=True, text=True)
         print(run.stdout, end="")
@@ -99,14 +104,25 @@ def main():
         if missing:
             failed.append(f"{bench}: no figures at {', '.join(missing)}")
         rows = [line for line in run.stdout.splitlines() if line.startswith("row ") and " not met" in line]
-        sections.append(table(block, bench, runs, columns)
-                        + ("\nRows missed at these corners:\n\n" + "\n".join(f"* {row}" for row in rows) + "\n"
-                           if rows else "\nNo row of this bench was missed at these corners.\n"))
+        (sections_folder / f"{bench}.rst").write_text(
+            table(block, bench, runs, columns)
+            + ("\nRows missed at these corners:\n\n" + "\n".join(f"* {row}" for row in rows) + "\n"
+               if rows else "\nNo row of this bench was missed at these corners.\n")
+            + ("\nThis bench gave no figures at " + ", ".join(missing) + ".\n" if missing else ""))
+
+    sections = []
+    for block, bench, extra, columns in BENCHES:
+        section = sections_folder / f"{bench}.rst"
+        if not section.exists():
+            failed.append(f"{bench}: not run")
+            continue
+        sections.append(section.read_text())
 
     corners = "\n".join(f"* {name}: {corner['about']}" for name, corner in CORNERS.items())
     Path(args.out).write_text(
         "Crossings\n=========\n\nEach block's shortest bench at the crossings of the corner ranges, schematic "
-        "transistors, written by `make crossings` (tusmix/crossings.py). The corners are:\n\n" + corners + "\n\n"
+        "transistors (tusmix_core extracted), written by `make crossings` (tusmix/crossings.py). The signal path "
+        "runs at a 1 ps maximum step, which reads the gain 0.1 to 0.25 dB low (doc/convergence_tt.md). The corners are:\n\n" + corners + "\n\n"
         + "\n".join(sections) + ("\nRuns that gave no figures:\n\n" + "\n".join(f"* {item}" for item in failed) + "\n"
                                  if failed else ""))
     return 1 if failed else 0

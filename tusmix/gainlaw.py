@@ -43,7 +43,8 @@ def write(law, corner, out, name=None, title=None):
         figures = law[code]
         rows.append(f"| {code} | {figures['gain_db']:.2f} | {figures['iq1_ma']:.3f} | "
                     f"{figures['iq1_programmed_ma']:.3f} | {figures['power_mw']:.2f} |")
-    summary = (f"Gain law at {title}, schematic transistors, LO on, RF -40 dBm: "
+    summary = (f"Written by tusmix/gainlaw.py. Gain law at {title}, transistors with tusmix_core extracted "
+               f"and the other blocks from their schematics, LO on, RF -40 dBm: "
                f"{'rising' if sign > 0 else 'falling'} with code, range "
                f"{law[31]['gain_db'] - law[0]['gain_db']:+.2f} dB, largest step {step:.3f} dB, "
                f"reversals {reversals or 'none'}.")
@@ -56,7 +57,7 @@ def write(law, corner, out, name=None, title=None):
     axis.plot(list(CODES), [law[code]["gain_db"] for code in CODES], "o-", markersize=3)
     axis.set_xlabel("trim code")
     axis.set_ylabel("conversion gain (dB)")
-    axis.set_title(f"Gain law, {title}, schematic, LO 0 dBm", fontsize=9)
+    axis.set_title(f"Gain law, {title}, LO 0 dBm", fontsize=8)
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / f"gainlaw_{name}.png")
@@ -70,6 +71,7 @@ def main():
     parser.add_argument("--jobs", default="4")
     parser.add_argument("--bench", default="mixer", choices=["mixer", "core"])
     parser.add_argument("--lscale", default=None, help="input inductor against its drawn value, core bench only")
+    parser.add_argument("--tmax", default=None, help="maximum time step in s, in place of the bench's own")
     args = parser.parse_args()
     codes = ",".join(str(code) for code in CODES)
     command = ["signoff", "sim", "signoff/tusmix.toml", args.bench, "--corner", args.corner,
@@ -81,6 +83,9 @@ def main():
         title = f"{args.corner}, input inductor at {round(float(args.lscale) * 100)}%"
     if args.bench == "core":
         title += ", signal path alone"
+    if args.tmax:
+        command += ["--at", f"tmax={args.tmax}"]
+        title += f", {float(args.tmax) * 1e12:g} ps step"
     run = subprocess.run(command, capture_output=True, text=True)
     print(run.stdout, end="")
     # signoff sim also exits non-zero when a code misses the typical gain row,

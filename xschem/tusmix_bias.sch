@@ -20,10 +20,10 @@ C {iopin.sym} -200 360 0 0 {name=p13 lab=VCAS}
 C {iopin.sym} -200 390 0 0 {name=p14 lab=VBEF}
 C {iopin.sym} -200 420 0 0 {name=p15 lab=VBDET}
 T {reference for Q1 (VBRF)} 0 -10 0 0 0.3 0.3 {}
-C {sg13g2_pr/rsil.sym} 100 80 0 0 {name=RA model=rsil spiceprefix=X w=1u l=440u b=0 m=1 body=VSS}
+C {sg13g2_pr/rsil.sym} 100 80 0 0 {name=RA model=rsil spiceprefix=X w=1u l=430u b=0 m=1 body=VSS}
 C {lab_pin.sym} 100 50 0 1 {name=l1 lab=VBIAS}
 C {lab_pin.sym} 100 110 0 1 {name=l2 lab=VBRF}
-T {about 3.1k, 0.49 mA, drawn like RL so the load drop tracks VDD and the rsil corner} 130 120 0 0 0.15 0.15 {}
+T {about 3.0k, 0.5 mA, drawn like RL so the load drop tracks VDD and the rsil corner} 130 120 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 420 80 0 0 {name=QAA model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 440 50 0 1 {name=l500 lab=VBRF}
 C {lab_pin.sym} 400 80 0 0 {name=l501 lab=VBRF}

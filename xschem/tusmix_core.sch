@@ -97,10 +97,10 @@ C {sg13g2_pr/rsil.sym} 100 1000 0 0 {name=RL model=rsil spiceprefix=X w=1u l=146
 C {lab_pin.sym} 100 970 0 1 {name=l19 lab=VLOAD}
 C {lab_pin.sym} 100 1030 0 1 {name=l20 lab=IFN}
 T {about 1070 ohm, 1.3 V drop at 1.25 mA, same width as the bias feeds so the drop tracks} 130 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1000 0 0 {name=CIF model=cap_cmim spiceprefix=X w=4.08u l=4.08u m=1}
+C {sg13g2_pr/cap_cmim.sym} 420 1000 0 0 {name=CIF model=cap_cmim spiceprefix=X w=3.46u l=3.46u m=1}
 C {lab_pin.sym} 420 970 0 1 {name=l21 lab=IFN}
 C {lab_pin.sym} 420 1030 0 1 {name=l22 lab=VSS}
-T {25 fF with about 16 fF of wiring shunts the chopped LO current, 1.6 kohm at the 2.4 GHz IF} 450 1040 0 0 0.15 0.15 {}
+T {18 fF with about 16 fF of wiring shunts the chopped LO current, 2 kohm at the 2.4 GHz IF} 450 1040 0 0 0.15 0.15 {}
 T {bleeder} 0 1170 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 100 1260 0 0 {name=QBA model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 120 1230 0 1 {name=l200 lab=CB}

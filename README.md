@@ -2,17 +2,18 @@
 
 TUSMIX is a 24 GHz receive mixer hard macro on IHP SG13G2 for a duty-cycled
 wireless sensor node. It converts 24 GHz RF with a 21.6 GHz LO to a 2.4 GHz IF
-with about 8 dB of conversion gain at mid code, drawing about 10.5 mW while listening and a few
-nanoamperes in power-down.
+with about 7.5 dB of conversion gain at mid code, drawing about 10.5 mW while
+listening and a few nanoamperes in power-down.
 
-The core is a single-ended npn13G2 cascode mixer. RF drives the base of the
-degenerated common-emitter transistor Q1, the LO drives the base of the
-common-base transistor Q2, and the IF is taken at Q2's collector across an rsil
-load. An emitter follower drives the next stage (200 ohm in parallel with
-150 fF). A bias mirror with a 5-bit current-steering trim DAC sets Q1's current
-while a bleeder keeps the load current constant, two matched HBT peak detectors
-and a StrongARM comparator let a successive-approximation search set the trim
-code from a -32 dBm calibration tone, and EN powers the macro down between listen
+The core is a single-ended npn13G2 cascode mixer. RF drives the bases of the
+common-emitter stage Q1 (four instances, each with a DC emitter resistor that a
+capacitor bypasses at 24 GHz), the LO drives the base of the common-base
+transistor Q2, and the IF is taken at Q2's collector across an rsil load. An
+emitter follower drives the next stage (200 ohm in parallel with 150 fF). A 1:1
+bias mirror with a 5-bit current-steering trim DAC sets Q1's current while a
+bleeder keeps the load current constant, two matched HBT peak detectors and a
+StrongARM comparator let a successive-approximation search set the trim code
+from a -32 dBm calibration tone, and EN powers the macro down between listen
 windows.
 
 ```
@@ -21,16 +22,22 @@ windows.
  LO 50R --(cap_cmim divider)-- Q2 base         |          |
                                 |         tusmix_core     RL rsil
                             Q2 (common base) <-- VCAS     |
-                                |                         +-- IF node --+-- bleeder <-- VBBL
-                            Q1 (common emitter) <-- VBRF  |             |
+                                |                         +-- IF node --+-- RBC -- bleeder (3) <-- VBBL
+                            Q1 (4 x, common emitter) <-- VBRF           |
                                 |                    tusmix_ifbuf (RC, follower, cascode) --> IF (200R || 150f)
-                               Re                                                  |
+                        570 ohm rsil || 0.49 pF each                               |
                                                                           tusmix_pdet (IF) --+
  REF 50R (unterminated) ------------------------------------------------> tusmix_pdet (REF) -+--> tusmix_cmp --> CMP
                                                                                                    ^ CLK, EN
- CODE[4:0] --> tusmix_bias (rsil references, 5-bit DAC of npn sinks and lv PMOS pairs) --> VBRF VBBL VCAS VBEF VBDET
+ CODE[4:0] --> tusmix_bias (rsil feeds, 1:1 reference, 5-bit DAC of npn sinks and lv PMOS pairs) --> VBRF VBBL VCAS VBEF VBDET
  EN, CAL ----> tusmix_pwr (level shifters, headers, clamps, pull-downs, one-shot) --> VBIAS VDBIAS VLOAD VDET FC FCB
 ```
+
+tusmix_core and tusmix_bias are drawn ([doc/tusmix_core.md](doc/tusmix_core.md),
+[doc/tusmix_bias.md](doc/tusmix_bias.md)). Each passes DRC and LVS in its own
+configuration, and every macro bench simulates the extracted tusmix_core. The
+bias block is still simulated from its schematic in the macro, for the reason
+given in signoff/pending.
 
 ## Results
 

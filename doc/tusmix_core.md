@@ -6,7 +6,7 @@ tusmix_core is drawn by one Magic script, layout/tusmix_core.tcl, which places t
 
 ## Floorplan
 
-The bottom edge faces the bias block, whose reference QAA and QAB sets the Q1 current. Q1A to Q1D sit in one row along that edge at a 10 um pitch, with a shorted npn13G2 (Nx=2) dummy at each end, so that every Q1 sees the same neighbours as the others. The RFB bus runs under the row on Metal2 and is fed at its middle from the RFB pin, and the C1 bus runs above it on Metal3 and goes straight up to the emitter of Q2.
+The bottom edge faces the bias block, whose reference QAA to QAD sets the Q1 current. Q1A to Q1D sit in one row along that edge at a 10 um pitch, with a shorted npn13G2 (Nx=2) dummy at each end, so that every Q1 sees the same neighbours as the others. The RFB bus runs under the row on Metal2 and is fed at its middle from the RFB pin, and the C1 bus runs above it on Metal3 and goes straight up to the emitter of Q2.
 
 The four bypass capacitors CEA to CED lie above the row in the same order as their HBTs, with Q2 in the gap between CEB and CEC. Each emitter leaves its HBT on the side towards its own capacitor, so the A and B branches are mirror images of the D and C branches. The emitter resistors REA to RED stand above their capacitors, again in the same order, with their tops on a VSS rail.
 
@@ -33,7 +33,7 @@ Substrate ties are the kit's ptap1 cells under the VSS rails. The bottom plates 
 
 ## Results
 
-`signoff run signoff/tusmix_core.toml` passes DRC and LVS (26 devices and 8 ports). The dummies are shorted on all terminals and are dropped by the comparison, so the schematic has none. The configuration's own row holds the Q1 mirror ratio from benches/core_dc.sp, which feeds VBRF from a reference diode drawn like QAA and QAB at 500 uA.
+`signoff run signoff/tusmix_core.toml` passes DRC and LVS (26 devices and 8 ports). The dummies are shorted on all terminals and are dropped by the comparison, so the schematic has none. The configuration's own row holds the Q1 mirror ratio from benches/core_dc.sp, which feeds VBRF from four reference instances drawn like QAA to QAD at 500 uA. The mirror is 1:1 by design.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
