@@ -274,56 +274,162 @@ switches about 0.3 V of overdrive. The 8 um MSB switch could not carry its
 node DC moved by 0.22 V from code 0 to code 31 at 2.7 V. The switches are now
 four times wider (2 to 32 um), each with its well tied to its own source node.
 
+Noise
+-----
+
+**The noise estimate rose from 14.3 to 21.2 dB.** The noise bench of the
+sign-off run of commit f26344a gives 6.9 dB for the RF stage, but the IF
+node's own noise is now 82% of the output noise and the small-signal
+conversion estimate with the LO off only 0.4 dB. The bleeder carries more of
+the load current than in the first cut, and its shot noise reaches the IF
+node directly. The row is a stretch
+goal and gates nothing; the bleeder's noise is the first thing to look at.
+
+Power
+-----
+
+**Active power is 10.5 mW at tt against the 8 mW that the product is drawn
+for.** Where the current goes, from the mixer run at tt of the sign-off run of
+commit f26344a (figures power_mw, load_ma and follower_ma):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Current at 2.5 V (mA)
+   * - Load (RL): Q1 with the LO on, 0.48, and the bleeder, 0.79
+     - 1.27
+   * - IF follower with its sink reference
+     - 1.04
+   * - Bias block, headers and logic, by difference
+     - 1.9
+   * - All of VDD and VDDL, as power
+     - 10.5 mW
+
+The bias block takes far more than the plan's 0.25 mA. The Q1 reference feed
+(RA) carries the reference current itself, since the mirror is now 1:1, the
+bleeder's reference feed (RB) about 0.7 mA because its mirror ratio is only
+1.6, and the VCAS reference 0.3 mA for the wake-up. A 1:4 reference of
+identical instances and a larger bleeder ratio would save about 0.6 mA; that is
+not done yet, because each changes the IF-node balance that the last runs
+settled. The limit (16 mW at tt) is met.
+
 Bench CPU time
 --------------
 
-CPU time of one run at tt on this machine, schematic netlists:
+Wall time of one run in the sign-off run of commit f26344a (``bash .ci/run`` in
+a fresh clone), with tusmix_core extracted. That run shared the machine with
+other simulations, 11 to 13 at once on 8 cores, so the CPU time of a run was
+roughly 0.6 times its wall time.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - CPU, one run
-     - Budget
+     - Wall, one run
+     - Runs
+     - Budget a run
      - Note
    * - mixer
-     - 51 s
-     - 60 s
-     - 
+     - 213 to 242 s
+     - 19
+     - 5 min
+     - 0.4 ps maximum step (convergence table below)
    * - headroom
-     - 630 s
-     - 4 min
-     - over: 530 ns of macro transient, 360 ns of it with the LO at a 3 ps step
+     - 1552 to 1643 s
+     - 3
+     - 5 min
+     - over: 530 ns of macro transient at 3 ps, 360 ns of it with the LO
+   * - calcheck
+     - 1498 to 1501 s
+     - 3
+     - 5 min
+     - over: two codes of 150 ns at 2 ps
    * - compression
-     - 362 s
+     - 894 s
+     - 1
      - 5 min
      - over: eight 12.5 ns runs at 1 ps
-   * - powerdown
-     - 8 s
-     - 30 s
-     - 
    * - wakeup
-     - 490 s
-     - 3 min
-     - over: 250 ns with the LO at 2 ps
-   * - calcheck
-     - 1180 s
+     - 639 to 640 s
+     - 3
      - 5 min
-     - over: two codes of 300 ns at 2 ps; now 230 ns a code, not timed alone
+     - over: 150 ns with the LO at 2 ps
+   * - pdet
+     - 125 s
+     - 3
+     -
+     -
    * - comparator
-     - 24 s
-     - 10 s
-     - over: a 300-cycle ramp over 24 mV, because the detector-like followers of the bench add their own mismatch
-   * - noise
-     - 3 s
-     - 30 s
-     - 
+     - 47 s
+     - 30
+     -
+     -
+   * - polarity
+     - 54 s
+     - 6
+     -
+     - three more as the comparator fault
+   * - pdet_offset
+     - 11 s
+     - 30
+     -
+     -
+   * - powerdown
+     - 9 s
+     - 6
+     -
+     - three more as the VCAS fault
+   * - pwr, noise
+     - 2 to 5 s
+     - 4
+     -
+     -
 
-The macro benches are over their budgets because every run carries the whole
-macro, and tusmix_pwr alone holds 123 MOS devices whose compact models are
-evaluated at every 1 to 3 ps step of the LO. The same mixer run with a
-behavioural stand-in for tusmix_pwr (used only while designing) took 12 s
-instead of 30 s. A leaner tusmix_pwr is the first thing to try.
+tusmix_pwr went from 123 to 44 MOS devices, which took the mixer run from
+about 70 to about 44 s of CPU alone at a 1 ps step; the converged 0.4 ps step
+costs most of that back. The whole sign-off of that commit took about 40
+minutes on 8 cores, and its CPU time is estimated at 190 to 200 minutes, at
+the edge of what a 2-core machine finishes inside CI's 120 minutes. Headroom,
+calcheck, wake-up and compression are each still two to five times over the
+5-minute budget, and are the next to cut.
+
+Time step
+---------
+
+Mixer gain against the maximum time step, whole macro at tt (``make
+convergence``, doc/convergence_tt.md, schematic core of commit 0e1e736):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step (ps)
+     - Code 0 (dB)
+     - Code 31 (dB)
+   * - 0.25
+     - 5.567
+     - 9.502
+   * - 0.4
+     - 5.532
+     - 9.444
+   * - 0.5
+     - 5.457
+     - 9.414
+   * - 1
+     - 5.337
+     - 9.397
+   * - 2
+     - 5.325
+     - 9.404
+
+trtol=1 or reltol=1e-4 at 1 ps changed nothing (signal path, scratch), because
+the maximum step and not the error estimate sets the step there. The mixer and
+signal-path benches use 0.4 ps, within 0.06 dB of the 0.25 ps run at both
+codes. calcheck keeps 2 ps, which reads the IF 0.1 to 0.25 dB low against a REF
+that has no such error, well inside the 1 dB by which each code must clear REF.
+compression keeps 1 ps, because P1dB is read from the gain's fall within one
+run and the step's offset cancels. The gain-law and crossing runs use 1 ps and
+say so.
 
 Simulation traps
 ----------------

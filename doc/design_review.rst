@@ -221,13 +221,15 @@ signoff/pending.
    * - R28
      - The detector pair offset was 6.65 mV sigma against 3.6 mV.
      - medium
-     - See the design notes for the detector.
-     - detector_offset row with 30 samples.
+     - Each gain stage is cascoded, so that HBT junction capacitance no
+       longer sets its gain at 2.4 GHz, and a follower drives the rectifier:
+       2.15 mV sigma over 30 samples at tt (pdet_offset bench).
+     - detector_offset row, 30 samples at tt.
    * - R29
      - Active power 10.5 mW against the product's 8 mW.
      - low
-     - Lower Q1 and load currents with the new range; table of where the
-       current goes in the design notes.
+     - Table of where the current goes in the design notes; the bias
+       overhead (about 1.9 mA) is not cut yet.
      - power_active, mixer figures load_ma and follower_ma.
    * - R30
      - Block notes named signoff/dev.toml, which does not exist;
