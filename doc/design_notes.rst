@@ -390,9 +390,13 @@ tusmix_pwr went from 123 to 44 MOS devices, which took the mixer run from
 about 70 to about 44 s of CPU alone at a 1 ps step; the converged 0.4 ps step
 costs most of that back. The whole sign-off of that commit took about 40
 minutes on 8 cores, and its CPU time is estimated at 190 to 200 minutes, at
-the edge of what a 2-core machine finishes inside CI's 120 minutes. Headroom,
-calcheck, wake-up and compression are each still two to five times over the
-5-minute budget, and are the next to cut.
+the edge of what a 2-core machine finishes inside CI's 120 minutes. In the sign-off
+run of commit 2730c9c, with nothing else on the machine, ngspice's own process
+times were about 20 minutes for a headroom run, 18 for a calcheck run and 9
+for a wake-up run, and the spec check took 1788 s on 8 cores; the whole run is
+therefore nearer 240 CPU minutes, over the 200 that a 2-core machine can
+finish inside CI's 120 minutes. Headroom, calcheck, wake-up and compression
+are each two to four times over the 5-minute budget, and are the next to cut.
 
 Time step
 ---------

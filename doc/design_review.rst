@@ -301,7 +301,8 @@ it with decks of its own and reported the five cases below.
      - medium
      - Not fixed in this revision: the temperature term stays (design notes,
        the Widlar trial). The crossings are recorded.
-     - make crossings (doc/crossings.rst); listed in signoff/pending.
+     - make crossings (doc/crossings.rst): ss at 85 C and 2.3 V reaches
+       only 4.3 dB at code 31 on the signal path; listed (crossing_trim).
    * - R38
      - The slow corner's trim range cleared the untrimmed spread by 0.15 dB,
        less than the uncertainty of the figures.
@@ -322,6 +323,7 @@ it with decks of its own and reported the five cases below.
        85 C and 2.3 V, below the 1.05 V floor.
      - low
      - The mixer bench now prints the IF-node level at each corner's own
-       supply (2.3 V at slow) and the signal-path bench runs at the
-       crossings.
-     - mixer.ifn_dc_v, make crossings.
+       supply (2.3 V at slow), held by the row if_dc_code16. At the crossing
+       itself the signal path gives 1.03 V at code 0 (doc/crossings.rst), so
+       the case stands and is listed (crossing_if_floor).
+     - if_dc_code16, make crossings; listed in signoff/pending.

@@ -41,44 +41,55 @@ given in signoff/pending.
 
 ## Results
 
-All figures come from schematic transistors with estimated wire loads; no block
-is drawn yet, so nothing here is extracted. They are from the sign-off run that
-`make check` makes (`signoff run signoff/tusmix.toml`, benches named in the last
-column, at tt, slow and fast), except the gain law, which is from `make gainlaw`.
-The slow corner is ss at 2.3 V and -20 C, the fast corner ff at 2.7 V and 85 C;
-headroom runs at 2.7 V at each.
+The figures below come from the sign-off run that `bash .ci/run` made on commit
+2730c9c in a fresh clone (`signoff run signoff/tusmix.toml`, bench named in the
+last column), with tusmix_core extracted from its layout and every other block
+simulated from its schematic, unless the row says otherwise. The slow corner is
+ss at 2.3 V and -20 C, the fast corner ff at 2.7 V and 85 C; headroom runs at
+2.7 V at each.
 
 | Figure | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Conversion gain before trim, code 16, RF -40 dBm (dB) | at least 5 at tt | 7.98 | | | mixer |
-| Same, over 6 mismatch samples (dB) | at least 0 | 6.30 to 8.73 | 4.08 to 6.64 | 7.81 to 10.67 | mixer, samples |
-| Gain against code, codes 0 to 31 (dB) | | 4.33 to 8.85 | | | make gainlaw |
-| Largest gain step between codes (dB) | at most 0.5 (model) | 0.41 | | | make gainlaw |
-| Input 1 dB compression, code 16 (dBm) | at least -28 at tt | -24.7 | | | compression |
-| Active power, both supplies (mW) | at most 16 at tt | 10.5 | | | mixer |
-| Power-down current, both supplies (uA) | at most 2 at fast | 0.0008 | 0.0001 | 0.061 | powerdown |
-| Highest HBT base in power-down (uV) | at most 0.1 V | 0.02 | 0.007 | 2.0 | powerdown |
-| Wake-up to 2% current and 5 mV IF DC (ns) | at most 200 | 31 | 38 | 26 | wakeup |
-| Highest HBT VCE at 2.7 V (V) | at most 1.5 | 1.34 | 1.40 | 1.31 | headroom |
-| IF node DC at 2.7 V, codes 0 and 31 (V) | 1.05 to 1.45 (plan) | 1.32, 1.21 | 1.36, 1.27 | 1.28, 1.16 | headroom |
-| Wrong comparator decisions, codes 0 and 31 | 0 | 0 | 1 | 0 | calcheck |
-| IF at codes 0 and 31 against REF, -32 dBm (dB) | 1 dB off REF or more | -2.4, +1.6 | -3.7, -0.7 | -1.1, +3.4 | calcheck |
-| LO residue at the IF rectifier (%) | at most 2 (plan) | 0.35 | 0.23 | 0.56 | calcheck |
-| Detector slope at 35.6 mV (mV/dB) | at least 15 at 85 C (plan) | 15.2 | 13.5 | 17.3 | pdet (fast in the sign-off run, tt and slow from design runs) |
+| Conversion gain before trim, code 16, RF -40 dBm (dB) | at least 5 at tt | 7.88 | 7.47 | 7.61 | mixer |
+| Same, over 6 mismatch samples (dB) | at least 0 | 7.55 to 8.22 | 6.97 to 7.84 | 7.23 to 7.95 | mixer, samples |
+| Untrimmed spread over corners and samples (dB) | (goal) | 1.25 | | | goal untrimmed_spread_db |
+| Gain law, codes 0 to 31: range, largest step (dB) | step at most 0.5 (model) | 3.49, 0.22 | 2.99, 0.18 | 4.19, 0.27 | make gainlaw-corners, signal path at 1 ps, commit f26344a |
+| Input 1 dB compression, code 16 (dBm) | at least -28 at tt | -24.3 | | | compression |
+| Active power, both supplies (mW) | at most 16 at tt | 10.6 | | | mixer |
+| Power-down current, both supplies (uA) | at most 2 at fast | | | 0.058 | powerdown |
+| Highest HBT base in power-down (mV) | at most 100 | 1.6 | 3.7 | 0.6 | powerdown |
+| Bias lines below 0.1 V after EN falls (ns) | at most 15 (project) | 7.4 | 7.6 | 7.4 | powerdown |
+| Wake-up to 2% current and 5 mV IF DC (ns) | at most 200 | 39.8 | 45.8 | 32.9 | wakeup |
+| Highest HBT VCE at 2.7 V (V) | at most 1.5 | 1.33 | 1.38 | 1.25 | headroom |
+| IF node DC at 2.7 V, codes 0 and 31 (V) | 1.05 to 1.45 (project) | 1.24, 1.30 | 1.30, 1.36 | 1.17, 1.23 | headroom |
+| IF node DC at code 16, each corner's own supply (V) | 1.05 to 1.45 (project) | 1.20 | 1.19 | 1.19 | mixer |
+| Least VCE of Q2 at code 31 (V) | at least 0.35 (project) | 0.57 | 0.66 | 0.47 | headroom |
+| Wrong comparator decisions, codes 0 and 31 | 0 | 0 | 0 | 0 | calcheck |
+| IF at codes 0 and 31 against REF, -32 dBm (dB) | 1 dB off REF or more | -1.66, +1.69 | -1.91, +1.02 | -2.20, +1.77 | calcheck |
+| LO residue at the IF rectifier (%) | at most 2 (project) | 0.36 | 0.15 | 0.80 | calcheck |
+| CMP with REF alone, wrong decisions | 0 (project) | 0 | 0 | 0 | polarity |
+| Detector slope at 35.6 mV (mV/dB) | at least 15 at fast (project) | | | 17.6 | pdet |
+| Detector pair offset, sigma of 30 samples (mV) | at most 3.6 (project) | 2.15 | | | pdet_offset |
 | Comparator offset, sigma of 30 samples (mV) | at most 1 | 0.49 | | | comparator |
-| SSB noise figure, estimate (dB) | at most 14 (stretch) | 14.3 | | | noise |
+| SSB noise figure, estimate (dB) | at most 14 (stretch) | 21.0 | | | noise |
+| tusmix_core, tusmix_bias: DRC, LVS | clean, match | pass, pass | | | signoff/tusmix_core.toml, signoff/tusmix_bias.toml |
 | Gain after trim, spread after trim, model error | | not built | | | pending |
 
-The power-down current leaves out the SAR logic, which is not written yet. No
-figure is from an extracted layout yet, including wake-up and gain, which the
-specification asks for on extracted transistors.
-
-The gain law against code at typical is in [doc/gainlaw_tt.md](doc/gainlaw_tt.md)
-and below. Parts of the specification that are not built or not met yet are
-listed, with their reasons, in [signoff/pending](signoff/pending), which CI
-prints.
+The gain laws against code are in doc/gainlaw_tt.md, doc/gainlaw_slow.md,
+doc/gainlaw_fast.md and, with the input inductor at 80% and 120%,
+doc/gainlaw_tt_l80.md and doc/gainlaw_tt_l120.md. They were run on the signal
+path alone (benches/core.sp) at a 1 ps step on commit f26344a, before CIF went
+from 25 to 18 fF and RA from 440 to 430 um, which raised the gain by about
+0.3 dB; every law rises with the code with no reversal. The runs at the
+crossings of the corner ranges are in doc/crossings.rst, and the step
+convergence in doc/convergence_tt.md. The power-down current leaves out the
+SAR logic, which is not written yet. Parts of the specification that are not
+built or not met yet are listed, with their reasons, in
+[signoff/pending](signoff/pending), which CI prints.
 
 ![Gain law at typical](doc/gainlaw_tt.png)
+
+![tusmix_core layout](doc/tusmix_core_layout.png)
 
 ## Ports
 
@@ -108,20 +119,26 @@ On a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make main` | netlists the schematics and simulates the whole macro at typical, printing its conversion gain |
+| `make main` | netlists the schematics, draws the layouts and simulates the whole macro at typical, printing its conversion gain |
 | `bash .ci/run` | installs what the project uses, then runs `make check`: netlists, unit tests, and `signoff run` on each configuration in signoff/ |
 
-`make gainlaw` records the gain at all 32 codes with the LO on (about 20 CPU
-minutes). Single benches run with `signoff sim signoff/tusmix.toml BENCH --corner tt`.
+`make layout` draws tusmix_core and tusmix_bias with Magic into build/layout.
+`make gainlaw` records the gain at all 32 codes of the whole macro at tt,
+`make gainlaw-corners` the law of the signal path at slow and fast and with the
+input inductor at 80% and 120%, `make convergence` the mixer gain against the
+time step, and `make crossings` each block's shortest bench at the crossings of
+the corner ranges. None of these runs in CI. Single benches run with
+`signoff sim signoff/tusmix.toml BENCH --corner tt`.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | xschem/ | one schematic per leaf block |
+| layout/ | one Magic Tcl script per drawn block (tusmix_core, tusmix_bias) |
 | spice/tusmix.spice | the macro top above the leaf blocks |
 | benches/ | ngspice decks, one per bench |
-| tusmix/ | measurements (Python) and the gain-law script |
-| tests/ | unit tests of the measurements; tests/cases holds their inputs |
+| tusmix/ | measurements (Python) and the gain-law, convergence and crossings scripts |
+| tests/ | unit tests of the measurements; tests/cases holds their inputs, tests/faults the planted faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes, design review, block notes, gain law |
+| doc/ | design notes, design review, block notes, gain laws, crossings, layouts |

@@ -6,7 +6,7 @@ tusmix_bias is drawn by one Magic script, layout/tusmix_bias.tcl, in the same wa
 
 ## Floorplan
 
-The top edge faces the bottom edge of tusmix_core, where the Q1 row sits. QAA and QAB are placed there between two npn13G2 (Nx=2) dummies at a 10 um pitch, the same pitch as Q1A to Q1D, and their 40 um rsil emitter resistors run straight down below them. Dummy resistors stand under the dummy HBTs. VBRF, VCAS and VBBL leave through the top edge. The VCAS, VBEF and VBDET references with CC and CF fill the rest of the top band.
+The top edge faces the bottom edge of tusmix_core, where the Q1 row sits. QAA to QAD are placed there between two npn13G2 (Nx=2) dummies at a 10 um pitch, the same pitch as Q1A to Q1D, and their 0.5 by 40 um rsil emitter resistors, drawn like Q1's, run straight down below them. Dummy resistors stand under the dummy HBTs. VBRF, VCAS and VBBL leave through the top edge. The VCAS, VBEF and VBDET references with CC and CF fill the rest of the top band.
 
 The DAC array is in the middle. Its switches lie in a row underneath, MA0 to MA4 on the left in an NWell on VBRF and MB0 to MB4 on the right in an NWell on VBBL, with the five code inverters beside MB. QB and REB sit to the right of the array on the VBBL side. The feed resistors RA, RB and RM fill the bottom band, with CA, CB and CM above them on Metal5 and TopMetal1.
 
@@ -57,7 +57,7 @@ Substrate ties are ptap1 cells in the VSS rails of the array, the reference band
 
 The schematic gives a step error of 0.041 LSB without mismatch, all of it at the step from code 15 to 16. There the wide emitter resistors of the schematic differ from the sum of the narrow ones, since rppd's resistance does not scale exactly with its width. The drawn units all have the same width, so this error goes away. With mismatch the schematic spreads less (0.16 to 0.44 LSB in 10 samples) than the extraction, and the cause has not been found yet.
 
-The extraction gives 2,721 fF of wiring capacitance, most of it on the long metal tracks of the array and on the resistor bodies. The mixer bench at tt without mismatch gives 7.82 dB with both tusmix_core and tusmix_bias extracted, against 7.84 dB with tusmix_core alone extracted in the same bench. The 7.74 dB in doc/tusmix_core.md predates the bench's change of its maximum time step from 1 ps to 0.4 ps.
+The extraction gives 2,721 fF of wiring capacitance, most of it on the long metal tracks of the array and on the resistor bodies. With the block as first drawn (two reference instances), the mixer bench at tt without mismatch gave 7.82 dB with both tusmix_core and tusmix_bias extracted, against 7.84 dB with tusmix_core alone extracted in the same bench, but took 7.4 CPU minutes against 2.3 (signoff/pending says why). The block was then redrawn with four reference instances and the present feed lengths, and passes DRC and LVS in the sign-off run of commit 2730c9c; that run, like every macro bench, simulates the bias schematic.
 
 ## Open points
 

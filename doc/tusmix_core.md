@@ -33,15 +33,15 @@ Substrate ties are the kit's ptap1 cells under the VSS rails. The bottom plates 
 
 ## Results
 
-`signoff run signoff/tusmix_core.toml` passes DRC and LVS (26 devices and 8 ports). The dummies are shorted on all terminals and are dropped by the comparison, so the schematic has none. The configuration's own row holds the Q1 mirror ratio from benches/core_dc.sp, which feeds VBRF from four reference instances drawn like QAA to QAD at 500 uA. The mirror is 1:1 by design.
+`signoff run signoff/tusmix_core.toml` passes DRC and LVS in the sign-off run of commit 2730c9c. The dummies are shorted on all terminals and are dropped by the comparison, so the schematic has none. The configuration's own row holds the Q1 mirror ratio from benches/core_dc.sp, which feeds VBRF from four reference instances drawn like QAA to QAD at 500 uA. The mirror is 1:1 by design.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| core_dc.mirror_ratio, extracted | 1.922 | 1.900 | 1.945 |
+| core_dc.mirror_ratio, extracted | 0.979 | 0.972 | 0.988 |
 
 The extraction gives 155.7 fF of wiring capacitance. Of this, 55 fF lies on the bodies of RL and the four emitter resistors, which Magic gives as nets of their own that connect to nothing else. The nets that matter most are IFN (16.1 fF to VSS), B2 (7.6 fF), C1 (5.5 fF) and RFB (4.9 fF).
 
-The mixer bench at tt without mismatch gives 7.74 dB on the extracted core, against 8.31 dB for the schematic with its former wire-load estimates (6 fF each on IFN, C1 and RFB) and 9.25 dB for the schematic with none. Runs with single groups of wiring capacitors removed from the extracted netlist showed where the loss comes from: C1 and RFB together cost about 0.8 dB, mostly through the LO-driven Q1 current, IFN about 0.7 dB and B2 with LO about 0.1 dB.
+When the block was first drawn (Q1 emitter resistors of 285 ohm, a 2:1 reference), the mixer bench at tt without mismatch gave 7.74 dB on the extracted core, against 8.31 dB for the schematic with its former wire-load estimates (6 fF each on IFN, C1 and RFB) and 9.25 dB for the schematic with none. In the present cut the signal path (benches/core.sp, 1 ps step) gives 9.13 dB at code 31 at tt on the extracted core against 10.54 dB on the schematic, so extraction costs about 1.4 dB, and CIF was cut to 18 fF to make up part of it. Runs with single groups of wiring capacitors removed from the extracted netlist showed where the loss comes from: C1 and RFB together cost about 0.8 dB, mostly through the LO-driven Q1 current, IFN about 0.7 dB and B2 with LO about 0.1 dB.
 
 The planted fault tests/faults/core_contact.patch leaves out the Via2 between the C1 wire and the emitter of Q2, and the LVS of tusmix_core then fails with C1 split in two.
 
