@@ -4,11 +4,10 @@ import sys
 
 import numpy as np
 
-from tusmix.measure import MeasureError, gain_db, source_amplitude, tone_amplitude
+from tusmix.measure import IF_HZ, MeasureError, gain_db, source_amplitude, tone_amplitude
 from tusmix.waveform import WaveformError, read_table, run_dir
 
 POWERS_DBM = (-40, -32, -28, -26, -24, -22, -20, -18)
-IF_HZ = 2.4e9
 
 
 def p1db(powers, gains):

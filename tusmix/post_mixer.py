@@ -2,11 +2,10 @@
 
 import sys
 
-from tusmix.measure import (MeasureError, gain_db, period_average, source_amplitude,
+from tusmix.measure import (IF_HZ, MeasureError, gain_db, period_average, source_amplitude,
                             tone_amplitude)
 from tusmix.waveform import WaveformError, read_table, report, run_dir
 
-IF_HZ = 2.4e9
 RF_DBM = -40.0
 PERIODS = 4
 SETTLED_DB = 0.05

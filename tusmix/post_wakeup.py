@@ -6,10 +6,9 @@ is far larger than either band.
 
 import sys
 
-from tusmix.measure import MeasureError, moving_period_average, period_average, settling_time
+from tusmix.measure import IF_HZ, MeasureError, moving_period_average, period_average, settling_time
 from tusmix.waveform import WaveformError, read_table, run_dir
 
-IF_HZ = 2.4e9
 EN_RISE_S = 10e-9
 CURRENT_BAND = 0.02
 VOLTAGE_BAND = 5e-3
