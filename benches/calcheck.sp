@@ -24,7 +24,7 @@ vrf rfs 0 sin(0 {vrf} 24e9)
 rrf rfs rf 50
 vlo los 0 sin(0 {vlo} 21.6e9)
 rlo los lo 50
-vclk clks 0 pulse(0 {vddl} 5n 100p 100p 9.9n 20n)
+vclk clks 0 pulse(0 {vddl} 4n 100p 100p 9.9n 20n)
 rclk clks clk 50
 vref refs 0 sin(0 {vref_source} 2.4e9)
 rref refs ref 50
@@ -42,7 +42,7 @@ save v(if) v(ref) v(x1.pdi) v(x1.pdr) v(clk) v(cmp) v(vddl) v(x1.xpdi.rb)
 foreach setting 0 31
   alterparam code = $setting
   reset
-  tran 2p 150n 0 2p
+  tran 2p 45n 0 2p
   wrdata calcheck_{$setting}.txt v(if) v(ref) v(x1.pdi) v(x1.pdr) v(clk) v(cmp) v(vddl) v(x1.xpdi.rb)
   destroy all
 end

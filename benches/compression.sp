@@ -38,10 +38,10 @@ cload if 0 150f
 set wr_singlescale
 set wr_vecnames
 save v(if)
-foreach power -40 -32 -28 -26 -24 -22 -20 -18
+foreach power -40 -28 -26 -24 -22 -20
   alterparam prf = $power
   reset
-  tran 1p 12.5n 0 1p
+  tran 2p 10n 0 2p
   wrdata compression_{$power}.txt v(if)
   destroy all
 end

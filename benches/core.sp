@@ -3,6 +3,9 @@ core: signal path alone (match, core, IF buffer, bias), headers closed, RF -40 d
 .csparam tmax={tmax}
 .csparam lscale={lscale}
 .param vrf={sqrt(8*50*1e-3*10**(prf/10))} vlo={sqrt(8*50*1e-3*10**(plo/10))}
+* 1 Tohm to ground gives the floating body nets of the extracted resistors a
+* DC level, as in the macro top
+.option rshunt=1e12
 
 * supplies, with VBIAS and VLOAD on VDD as the closed headers put them
 vdd vdd 0 {vdd}

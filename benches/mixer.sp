@@ -39,7 +39,7 @@ cload if 0 150f
 set wr_singlescale
 set wr_vecnames
 save v(if) v(vdd) v(vddl) i(vdd) i(vddl) @q.x1.xcore.xq1a.qnpn13g2[ic] @q.x1.xcore.xq1b.qnpn13g2[ic] @q.x1.xcore.xq1c.qnpn13g2[ic] @q.x1.xcore.xq1d.qnpn13g2[ic] @q.x1.xbias.xqaa.qnpn13g2[ic] @q.x1.xbias.xqab.qnpn13g2[ic] @q.x1.xbias.xqac.qnpn13g2[ic] @q.x1.xbias.xqad.qnpn13g2[ic] @q.x1.xcore.xq2.qnpn13g2[ic] @q.x1.xcore.xqba.qnpn13g2[ic] @q.x1.xcore.xqbb.qnpn13g2[ic] @q.x1.xcore.xqbc.qnpn13g2[ic] @q.x1.xifbuf.xqk.qnpn13g2[ic] @q.x1.xifbuf.xqsr.qnpn13g2[ic] v(x1.ifn)
-tran $&tmax 12.5n 0 $&tmax
+tran $&tmax 10n 0 $&tmax
 let iq1 = @q.x1.xcore.xq1a.qnpn13g2[ic] + @q.x1.xcore.xq1b.qnpn13g2[ic] + @q.x1.xcore.xq1c.qnpn13g2[ic] + @q.x1.xcore.xq1d.qnpn13g2[ic]
 let iqa = @q.x1.xbias.xqaa.qnpn13g2[ic] + @q.x1.xbias.xqab.qnpn13g2[ic] + @q.x1.xbias.xqac.qnpn13g2[ic] + @q.x1.xbias.xqad.qnpn13g2[ic]
 let iload = @q.x1.xcore.xq2.qnpn13g2[ic] + @q.x1.xcore.xqba.qnpn13g2[ic] + @q.x1.xcore.xqbb.qnpn13g2[ic] + @q.x1.xcore.xqbc.qnpn13g2[ic]

@@ -34,7 +34,7 @@ cload if 0 150f
 set wr_singlescale
 set wr_vecnames
 save v(x1.ifn) @q.x1.xcore.xq2.qnpn13g2[ic] @q.x1.xcore.xqba.qnpn13g2[ic] @q.x1.xcore.xqbb.qnpn13g2[ic] @q.x1.xcore.xqbc.qnpn13g2[ic]
-tran 2p 150n 0 2p
+tran 4p 100n 0 4p
 let icore = @q.x1.xcore.xq2.qnpn13g2[ic] + @q.x1.xcore.xqba.qnpn13g2[ic] + @q.x1.xcore.xqbb.qnpn13g2[ic] + @q.x1.xcore.xqbc.qnpn13g2[ic]
 wrdata wakeup.txt v(x1.ifn) icore
 .endc

@@ -253,13 +253,25 @@ the line recovers in about 1 ns; the same run gives 1.40 V.
 Calibration check
 -----------------
 
-**The IF detector needs about 100 ns to settle in calcheck.** Each code's run
+**The IF detector needed about 100 ns to settle in calcheck.** Each code's run
 starts from an operating point computed with the LO at rest, so the IF node and
-the follower jump when the LO starts, and the IF detector's coupling and bias
-nodes take about 100 ns to recover. In the calcheck run at tt, code 31 read the
-wrong way until 105 ns and right from then on. The bench runs each code for
-230 ns at a 2 ps step and counts the decisions after 150 ns. In use the SAR
+the follower jump when the LO starts. With the first detector pair the IF
+detector's coupling and bias nodes took about 100 ns to recover: in the calcheck
+run at tt, code 31 read the wrong way until 105 ns, and the bench ran each code
+for 150 to 230 ns at a 2 ps step, 15 to 20 CPU minutes a run. In use the SAR
 waits 64 clock cycles (1.28 us) per step, so the hardware has far more time.
+With the cascoded pair and its follower (Detectors above), the 150 ns run at tt
+(scratch, on the design of this commit) puts PDI minus PDR, averaged over the
+clock period from 24 to 44 ns, at -23.3 and +28.1 mV (codes 0 and 31), against
+-24.1 and +29.2 mV over the last period (130 to 150 ns): within 1.1 mV, under
+0.1 dB at the detector's 15 mV/dB. The bench now runs each code for 45 ns, with the rising
+clock edges at 4, 24 and 44 ns; it reads the one decision made at 24 ns (read
+before the edge at 44 ns, as the SAR reads it) and the IF and REF amplitudes
+from 24 ns on. At tt, slow and fast it gives IF against REF of -1.696/+1.680,
+-1.939/+1.012 and -2.228/+1.765 dB, where the 150 ns runs gave -1.696/+1.679
+at tt and -1.91/+1.02 and -2.20/+1.77 at slow and fast (sign-off run of commit
+2730c9c). One decision a code is what the SAR takes at each step too; the 1 dB
+margin from REF carries the rest.
 
 **The first trim range did not straddle the target.** With RL at 950 ohm the IF
 at code 31 and -32 dBm came out only 0.3 dB above REF in calcheck, so code 31
@@ -317,86 +329,56 @@ settled. The limit (16 mW at tt) is met.
 Bench CPU time
 --------------
 
-Wall time of one run in the sign-off run of commit f26344a (``bash .ci/run`` in
-a fresh clone), with tusmix_core extracted. That run shared the machine with
-other simulations, 11 to 13 at once on 8 cores, so the CPU time of a run was
-roughly 0.6 times its wall time.
+The macro benches were cut for CPU time with the results held. CPU time of one
+run is the user time of `signoff sim` on this 8-core machine, with tusmix_core
+and tusmix_bias extracted, two to five runs at once (more at once raise each
+run's CPU time by up to a half; eight at once gave 7.6 minutes for a headroom
+run that took 6.0 with four):
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Wall, one run
+     - Was (CPU min a run)
+     - Now (CPU min a run)
      - Runs
-     - Budget a run
-     - Note
+     - What changed
    * - mixer
-     - 213 to 242 s
+     - 2.3 to 2.5
+     - about 2.0 (2.5 at 12.5 ns)
      - 19
-     - 5 min
-     - 0.4 ps maximum step (convergence table below)
+     - stops at 10 ns (Run length below)
    * - headroom
-     - 1552 to 1643 s
+     - about 20
+     - 4.5 at slow
      - 3
-     - 5 min
-     - over: 530 ns of macro transient at 3 ps, 360 ns of it with the LO
+     - two runs: without the LO at a 50 ps step (was one 530 ns run at 3 ps),
+       with the LO for 80 ns at 3 ps from the active operating point
    * - calcheck
-     - 1498 to 1501 s
+     - 17.5
+     - 6.5 at slow
      - 3
-     - 5 min
-     - over: two codes of 150 ns at 2 ps
-   * - compression
-     - 894 s
-     - 1
-     - 5 min
-     - over: eight 12.5 ns runs at 1 ps
+     - 45 ns a code instead of 150 (Calibration check above)
    * - wakeup
-     - 639 to 640 s
+     - about 9
+     - 4.5 at slow
      - 3
-     - 5 min
-     - over: 150 ns with the LO at 2 ps
-   * - pdet
-     - 125 s
-     - 3
-     -
-     -
-   * - comparator
-     - 47 s
-     - 30
-     -
-     -
-   * - polarity
-     - 54 s
-     - 6
-     -
-     - three more as the comparator fault
-   * - pdet_offset
-     - 11 s
-     - 30
-     -
-     -
-   * - powerdown
-     - 9 s
-     - 6
-     -
-     - three more as the VCAS fault
-   * - pwr, noise
-     - 2 to 5 s
-     - 4
-     -
-     -
+     - 100 ns at 4 ps instead of 150 ns at 2 ps: wake-up 40.21 ns at tt against
+       39.48 ns at 2 ps over the same 100 ns (6 ps gave 40.78)
+   * - compression
+     - about 15
+     - 3.5 at tt
+     - 1
+     - six powers instead of eight, 2 ps instead of 1 ps (P1dB -24.27 against
+       -24.32 dBm at 1 ps), 10 ns a power instead of 12.5 (-24.25 dBm)
 
-tusmix_pwr went from 123 to 44 MOS devices, which took the mixer run from
-about 70 to about 44 s of CPU alone at a 1 ps step; the converged 0.4 ps step
-costs most of that back. The whole sign-off of that commit took about 40
-minutes on 8 cores, and its CPU time is estimated at 190 to 200 minutes, at
-the edge of what a 2-core machine finishes inside CI's 120 minutes. In the sign-off
-run of commit 2730c9c, with nothing else on the machine, ngspice's own process
-times were about 20 minutes for a headroom run, 18 for a calcheck run and 9
-for a wake-up run, and the spec check took 1788 s on 8 cores; the whole run is
-therefore nearer 240 CPU minutes, over the 200 that a 2-core machine can
-finish inside CI's 120 minutes. Headroom, calcheck, wake-up and compression
-are each two to four times over the 5-minute budget, and are the next to cut.
+A scratch sign-off run of signoff/tusmix.toml on the design of this commit
+(before the headroom and compression changes, and with KLU, see Simulation
+traps) took 160.5 CPU minutes and 21.4 minutes on 8 cores, including the 30
+comparator and 30 detector-offset samples. calcheck (6.5 CPU minutes) is still
+over the 5 that a macro bench run should take; its two codes of 45 ns at 2 ps
+are the least that still gives one settled decision a code.
+Faults rerun their rows (powerdown, polarity) and add about 3 CPU minutes.
 
 Time step
 ---------
@@ -431,9 +413,41 @@ the maximum step and not the error estimate sets the step there. The mixer and
 signal-path benches use 0.4 ps, within 0.06 dB of the 0.25 ps run at both
 codes. calcheck keeps 2 ps, which reads the IF 0.1 to 0.25 dB low against a REF
 that has no such error, well inside the 1 dB by which each code must clear REF.
-compression keeps 1 ps, because P1dB is read from the gain's fall within one
-run and the step's offset cancels. The gain-law and crossing runs use 1 ps and
+compression uses 2 ps, because P1dB is read from the gain's fall within one
+run and the step's offset cancels (-24.27 dBm at 2 ps against -24.32 at 1 ps,
+tt). headroom uses 3 ps with the LO on (15 points an LO period) and 50 ps with
+it off, wakeup 4 ps (it reads averages over whole IF periods). The gain-law and crossing runs use 1 ps and
 say so.
+
+Run length
+----------
+
+The mixer bench ran for 12.5 ns. Its post-processor takes the gain over the
+last four IF periods and fails the run when the four periods before differ by
+more than 0.05 dB. The 19 mixer runs of a scratch sign-off run on the design of
+this commit (extracted core and bias, 0.4 ps), cut short after the fact at
+10, 9 and 8 ns, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - End of run
+     - Largest change of gain against 12.5 ns (dB)
+     - Largest change between the last two windows (dB)
+   * - 12.5 ns
+     - 0
+     - 0.020
+   * - 10 ns
+     - 0.020 (fast, sample 6)
+     - 0.024
+   * - 9 ns
+     - 0.025
+     - 0.055 (fails the check at slow, sample 1)
+   * - 8 ns
+     - 0.053
+     - 0.132
+
+The mixer bench now stops at 10 ns, which saves a fifth of its CPU time.
 
 Simulation traps
 ----------------
@@ -447,6 +461,20 @@ Simulation traps
 * `option method=gear` given inside `.control` stopped the mixer transient at its
   first time point (time step too small); the benches use the default
   trapezoidal rule.
+* Magic gives the body of each extracted resistor as a net of its own, with
+  capacitance to its neighbours, its emitter track and VSS and no DC path. With
+  the extracted tusmix_bias (47 DAC unit resistors and the feed pieces, 110 such
+  nets) the mixer transient at tt took 3.2 times as long as with the bias
+  schematic. The macro top sets `.option rshunt=1e12` (1 Tohm from every node
+  to ground, about 1 pA a volt), and the signal-path bench does the same; the
+  mixer run at tt with the extracted bias then takes 2.5 CPU minutes with
+  7.860 dB, and the powerdown current at tt moves from 2.537 to 2.585 nA.
+* KLU (`.option klu`) took the mixer run at tt from 3.3 to 2.6 CPU minutes
+  (two runs at once) with every printed figure the same to the last digit, but
+  with the extracted bias block its operating point failed at fast (gmin and
+  source stepping, then the transient operating point: time step too small) in
+  the mixer and powerdown benches, where the default solver converges. The
+  benches keep the default solver.
 * `ac lin 2 2.4e9 24e9` returns one point in ngspice 45; the noise bench uses
   `lin 10`, whose points include both frequencies.
 * In a `foreach` loop, `wrdata name_$power.txt` reads a variable called

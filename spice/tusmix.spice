@@ -1,4 +1,11 @@
 * TUSMIX macro top, above the xschem leaf cells
+
+* The extracted resistors' bodies are nets of their own with capacitance only;
+* 1 Tohm to ground gives each a DC level (about 1 pA a volt, far under the
+* power-down current), without which a transient of the extracted bias block
+* takes 3.2 times as long
+.option rshunt=1e12
+
 .subckt tusmix VDD VDDL VSS RF LO IF REF CAL CLK EN CODE4 CODE3 CODE2 CODE1 CODE0 CMP
 
 * signal path

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from tusmix.measure import MeasureError
-from tusmix.post_compression import p1db
+from tusmix.post_compression import POWERS_DBM, p1db
 
 
 def soft_limiter(power_dbm, p1db_dbm):
@@ -18,6 +18,12 @@ POWERS = [-40, -32, -28, -26, -24, -22, -20, -18]
 def test_known_compression_point():
     gains = [soft_limiter(power, -25.0) for power in POWERS]
     assert p1db(POWERS, gains) == pytest.approx(-25.0, abs=0.3)
+
+
+def test_known_compression_point_at_the_bench_steps():
+    for point in (-25.0, -23.0):
+        gains = [soft_limiter(power, point) for power in POWERS_DBM]
+        assert p1db(POWERS_DBM, gains) == pytest.approx(point, abs=0.3)
 
 
 def test_steps_in_any_order():

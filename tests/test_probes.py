@@ -42,6 +42,12 @@ def test_worst_takes_the_highest_in_any_order():
     assert worst("\n".join(reversed(log.splitlines())), ["a", "b", "c"]) == ("b", 1.45)
 
 
+def test_each_device_keeps_its_highest_over_the_runs():
+    log = "hbt a 1.20\nhbt b 1.45\nhbt a 1.50\nhbt b 0.90\n"
+    assert worst(log, ["a", "b"]) == ("a", 1.50)
+    assert worst("\n".join(reversed(log.splitlines())), ["a", "b"]) == ("a", 1.50)
+
+
 def test_device_without_a_line_fails():
     with pytest.raises(LogError, match="c"):
         worst("hbt a 1.2\nhbt b 1.4\n", ["a", "b", "c"])

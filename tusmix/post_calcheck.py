@@ -15,7 +15,7 @@ from tusmix.waveform import WaveformError, read_table, report, run_dir
 
 CODES = (0, 31)
 MARGIN_DB = 1.0
-SETTLE_S = 70e-9
+SETTLE_S = 24e-9
 COLUMNS = ["time", "v(if)", "v(ref)", "v(x1.pdi)", "v(x1.pdr)", "v(clk)", "v(cmp)", "v(vddl)", "v(x1.xpdi.rb)"]
 
 

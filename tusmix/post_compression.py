@@ -7,7 +7,7 @@ import numpy as np
 from tusmix.measure import IF_HZ, MeasureError, gain_db, source_amplitude, tone_amplitude
 from tusmix.waveform import WaveformError, read_table, run_dir
 
-POWERS_DBM = (-40, -32, -28, -26, -24, -22, -20, -18)
+POWERS_DBM = (-40, -28, -26, -24, -22, -20)
 
 
 def p1db(powers, gains):

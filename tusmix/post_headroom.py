@@ -1,7 +1,8 @@
-"""Highest collector-emitter voltage over the headroom transient, of any HBT.
+"""Highest collector-emitter voltage over the headroom transients, of any HBT.
 
-The deck prints one line `hbt DEVICE VCE_MAX` for every npn13G2; this takes
-the worst and fails when a device of the netlists has no line.
+The deck prints one line `hbt DEVICE VCE_MAX` for every npn13G2 after each of
+its runs; this takes each device's highest, then the worst device, and fails
+when a device of the netlists has no line.
 """
 
 import re
@@ -22,7 +23,8 @@ def worst(log_text, devices):
     for line in log_text.splitlines():
         match = HBT.match(line.strip())
         if match:
-            highest[match.group(1)] = float(match.group(2))
+            device, value = match.group(1), float(match.group(2))
+            highest[device] = max(value, highest.get(device, value))
     missing = sorted(set(devices) - set(highest))
     if missing:
         raise LogError(f"no VCE for {', '.join(missing)}")

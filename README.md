@@ -35,9 +35,8 @@ windows.
 
 tusmix_core and tusmix_bias are drawn ([doc/tusmix_core.md](doc/tusmix_core.md),
 [doc/tusmix_bias.md](doc/tusmix_bias.md)). Each passes DRC and LVS in its own
-configuration, and every macro bench simulates the extracted tusmix_core. The
-bias block is still simulated from its schematic in the macro, for the reason
-given in signoff/pending.
+configuration, and every macro bench simulates both as extracted from their
+layouts.
 
 ## Results
 

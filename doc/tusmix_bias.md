@@ -57,12 +57,10 @@ Substrate ties are ptap1 cells in the VSS rails of the array, the reference band
 
 The schematic gives a step error of 0.041 LSB without mismatch, all of it at the step from code 15 to 16. There the wide emitter resistors of the schematic differ from the sum of the narrow ones, since rppd's resistance does not scale exactly with its width. The drawn units all have the same width, so this error goes away. With mismatch the schematic spreads less (0.16 to 0.44 LSB in 10 samples) than the extraction, and the cause has not been found yet.
 
-The extraction gives 2,721 fF of wiring capacitance, most of it on the long metal tracks of the array and on the resistor bodies. With the block as first drawn (two reference instances), the mixer bench at tt without mismatch gave 7.82 dB with both tusmix_core and tusmix_bias extracted, against 7.84 dB with tusmix_core alone extracted in the same bench, but took 7.4 CPU minutes against 2.3 (signoff/pending says why). The block was then redrawn with four reference instances and the present feed lengths, and passes DRC and LVS in the sign-off run of commit 2730c9c; that run, like every macro bench, simulates the bias schematic.
+The extraction gives 2,721 fF of wiring capacitance, most of it on the long metal tracks of the array and on the resistor bodies. With the block as first drawn (two reference instances), the mixer bench at tt without mismatch gave 7.82 dB with both tusmix_core and tusmix_bias extracted, against 7.84 dB with tusmix_core alone extracted in the same bench, but took 7.4 CPU minutes against 2.3. Trial runs of the first nanosecond, with capacitors taken out of the extracted netlist, showed the cause: Magic gives each resistor's body as a net of its own, coupled by about 30 aF to its own emitter net, to its neighbours and to VSS, with no DC path. Without the couplings between the bodies and the emitter nets the piece ran in 19.5 s, as on the schematic, against 42.9 s with them. The macro top now gives every node 1 Tohm to ground (`.option rshunt=1e12`), which puts those nets at a defined level; with it the mixer run at tt with both blocks extracted takes 2.5 CPU minutes and gives 7.860 dB (scratch run on the design of this commit). Every macro bench of signoff/tusmix.toml simulates the extracted block.
 
 ## Open points
 
 The block is four times the area of tusmix_core. The unit cells are 8 um wide because of the HBT, and each carries a 20 um resistor.
-
-The extracted bias block makes the mixer transient at tt 3.2 times slower than its schematic (7.4 against 2.3 CPU minutes), and every macro bench will slow down in the same way. Trial runs of the first nanosecond, with capacitors taken out of the extracted netlist, showed the cause. Magic gives each unit resistor's body as a floating net, coupled by about 30 aF to its own emitter net, to its neighbours and to VSS. Without the couplings between the bodies and the emitter nets the piece ran in 19.5 s, as on the schematic, against 42.9 s with them. Taking out the couplings between neighbouring bodies, or those of the feed resistors, changed nothing.
 
 A separate, denser resistor array would also shorten the block.
