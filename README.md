@@ -41,36 +41,36 @@ layouts.
 ## Results
 
 The figures below come from the sign-off run that `bash .ci/run` made on commit
-2730c9c in a fresh clone (`signoff run signoff/tusmix.toml`, bench named in the
-last column), with tusmix_core extracted from its layout and every other block
-simulated from its schematic, unless the row says otherwise. The slow corner is
+a17db53 in a fresh clone (`signoff run signoff/tusmix.toml`, bench named in the
+last column), with tusmix_core and tusmix_bias extracted from their layouts and
+every other block simulated from its schematic, unless the row says otherwise. The slow corner is
 ss at 2.3 V and -20 C, the fast corner ff at 2.7 V and 85 C; headroom runs at
 2.7 V at each.
 
 | Figure | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Conversion gain before trim, code 16, RF -40 dBm (dB) | at least 5 at tt | 7.88 | 7.47 | 7.61 | mixer |
-| Same, over 6 mismatch samples (dB) | at least 0 | 7.55 to 8.22 | 6.97 to 7.84 | 7.23 to 7.95 | mixer, samples |
-| Untrimmed spread over corners and samples (dB) | (goal) | 1.25 | | | goal untrimmed_spread_db |
+| Conversion gain before trim, code 16, RF -40 dBm (dB) | at least 5 at tt | 7.85 | 7.45 | 7.59 | mixer |
+| Same, over 6 mismatch samples (dB) | at least 0 | 7.61 to 8.11 | 7.02 to 7.73 | 7.24 to 7.83 | mixer, samples |
+| Untrimmed spread over corners and samples (dB) | (goal) | 1.09 | | | goal untrimmed_spread_db |
 | Gain law, codes 0 to 31: range, largest step (dB) | step at most 0.5 (model) | 3.49, 0.22 | 2.99, 0.18 | 4.19, 0.27 | make gainlaw-corners, signal path at 1 ps, commit f26344a |
-| Input 1 dB compression, code 16 (dBm) | at least -28 at tt | -24.3 | | | compression |
-| Active power, both supplies (mW) | at most 16 at tt | 10.6 | | | mixer |
-| Power-down current, both supplies (uA) | at most 2 at fast | | | 0.058 | powerdown |
-| Highest HBT base in power-down (mV) | at most 100 | 1.6 | 3.7 | 0.6 | powerdown |
-| Bias lines below 0.1 V after EN falls (ns) | at most 15 (project) | 7.4 | 7.6 | 7.4 | powerdown |
-| Wake-up to 2% current and 5 mV IF DC (ns) | at most 200 | 39.8 | 45.8 | 32.9 | wakeup |
-| Highest HBT VCE at 2.7 V (V) | at most 1.5 | 1.33 | 1.38 | 1.25 | headroom |
-| IF node DC at 2.7 V, codes 0 and 31 (V) | 1.05 to 1.45 (project) | 1.24, 1.30 | 1.30, 1.36 | 1.17, 1.23 | headroom |
-| IF node DC at code 16, each corner's own supply (V) | 1.05 to 1.45 (project) | 1.20 | 1.19 | 1.19 | mixer |
-| Least VCE of Q2 at code 31 (V) | at least 0.35 (project) | 0.57 | 0.66 | 0.47 | headroom |
+| Input 1 dB compression, code 16 (dBm) | at least -28 at tt | -24.25 | | | compression |
+| Active power, both supplies (mW) | at most 16 at tt | 10.5 | | | mixer |
+| Power-down current, both supplies (uA) | at most 2 at fast | | | 0.060 | powerdown |
+| Highest HBT base in power-down (mV) | at most 100 | 1.8 | 3.5 | 1.4 | powerdown |
+| Bias lines below 0.1 V after EN falls (ns) | at most 15 (project) | 7.43 | 7.63 | 7.45 | powerdown |
+| Wake-up to 2% current and 5 mV IF DC (ns) | at most 200 | 40.2 | 45.7 | 33.3 | wakeup |
+| Highest HBT VCE at 2.7 V (V) | at most 1.5 | 1.32 | 1.38 | 1.25 | headroom |
+| IF node DC at 2.7 V, codes 0 and 31 (V) | 1.05 to 1.45 (project) | 1.25, 1.32 | 1.31, 1.38 | 1.19, 1.25 | headroom |
+| IF node DC at code 16, each corner's own supply (V) | 1.05 to 1.45 (project) | 1.21 | 1.20 | 1.21 | mixer |
+| Least VCE of Q2 at code 31 (V) | at least 0.35 (project) | 0.59 | 0.68 | 0.50 | headroom |
 | Wrong comparator decisions, codes 0 and 31 | 0 | 0 | 0 | 0 | calcheck |
-| IF at codes 0 and 31 against REF, -32 dBm (dB) | 1 dB off REF or more | -1.66, +1.69 | -1.91, +1.02 | -2.20, +1.77 | calcheck |
-| LO residue at the IF rectifier (%) | at most 2 (project) | 0.36 | 0.15 | 0.80 | calcheck |
+| IF at codes 0 and 31 against REF, -32 dBm (dB) | 1 dB off REF or more | -1.70, +1.68 | -1.94, +1.01 | -2.23, +1.77 | calcheck |
+| LO residue at the IF rectifier (%) | at most 2 (project) | 0.35 | 0.14 | 0.79 | calcheck |
 | CMP with REF alone, wrong decisions | 0 (project) | 0 | 0 | 0 | polarity |
 | Detector slope at 35.6 mV (mV/dB) | at least 15 at fast (project) | | | 17.6 | pdet |
 | Detector pair offset, sigma of 30 samples (mV) | at most 3.6 (project) | 2.15 | | | pdet_offset |
 | Comparator offset, sigma of 30 samples (mV) | at most 1 | 0.49 | | | comparator |
-| SSB noise figure, estimate (dB) | at most 14 (stretch) | 21.0 | | | noise |
+| SSB noise figure, estimate (dB) | at most 14 (stretch) | 21.1 | | | noise |
 | tusmix_core, tusmix_bias: DRC, LVS | clean, match | pass, pass | | | signoff/tusmix_core.toml, signoff/tusmix_bias.toml |
 | Gain after trim, spread after trim, model error | | not built | | | pending |
 
