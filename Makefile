@@ -30,7 +30,7 @@ layout:
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test check signoff main gainlaw gainlaw-corners convergence crossings clean
+.PHONY: all test check signoff main flow gainlaw gainlaw-corners convergence crossings datasheet clean
 all: netlists
 
 test: netlists
@@ -39,6 +39,10 @@ test: netlists
 # the whole macro at typical, printing its conversion gain
 main: netlists layout
 	signoff sim signoff/tusmix.toml mixer --corner tt --samples 0
+
+# the SAR logic through the stock OpenROAD flow into build/sar_flow, printing its figures
+flow:
+	flow/run.sh
 
 signoff: netlists layout
 	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
@@ -61,6 +65,14 @@ convergence: netlists layout
 # each block's shortest bench at the crossings of the corner ranges
 crossings: netlists layout
 	python3 -m tusmix.crossings --out doc/crossings.rst
+
+# figures table and plots of doc/datasheet.rst from a finished sign-off run; COMMIT names the
+# commit that the run was made on, where report.json does not hold it
+SIGNOFF_RUN ?= build/signoff/tusmix
+DATASHEET_COMMIT := $(if $(COMMIT),--commit $(COMMIT))
+datasheet:
+	python3 -m tusmix.datasheet $(SIGNOFF_RUN) --out doc/datasheet_figures.rst $(DATASHEET_COMMIT)
+	python3 -m tusmix.plots $(SIGNOFF_RUN) --out doc $(DATASHEET_COMMIT)
 
 clean:
 	rm -rf build

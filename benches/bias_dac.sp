@@ -54,5 +54,13 @@ let code16_ua = brf[16] * 1e6
 let code31_ua = brf[31] * 1e6
 let sum_spread = (vecmax(both) - vecmin(both)) / abs(mean(both))
 print dnl_lsb lsb_ua code0_ua code1_ua code15_ua code16_ua code31_ua sum_spread
+
+* every code's current, for the model's fit
+let code = 0
+while code < 32
+  let value = brf[code] * 1e6
+  echo "dac_ua_$&code = $&value"
+  let code = code + 1
+end
 .endc
 .end

@@ -1,6 +1,7 @@
 core: signal path alone (match, core, IF buffer, bias), headers closed, RF -40 dBm, LO 0 dBm
-.param code=16 prf=-40 plo=0 tmax=0.4p lscale=1
+.param code=16 prf=-40 plo=0 tmax=0.4p lscale=1 tstop=12.5n
 .csparam tmax={tmax}
+.csparam tstop={tstop}
 .csparam lscale={lscale}
 .param vrf={sqrt(8*50*1e-3*10**(prf/10))} vlo={sqrt(8*50*1e-3*10**(plo/10))}
 * 1 Tohm to ground gives the floating body nets of the extracted resistors a
@@ -44,7 +45,7 @@ alter l.xmatch.l1 = $&inductance
 alter r.xmatch.rq = $&loss
 
 save v(if) v(vdd) v(vddl) i(vdd) i(vddl) @q.xcore.xq1a.qnpn13g2[ic] @q.xcore.xq1b.qnpn13g2[ic] @q.xcore.xq1c.qnpn13g2[ic] @q.xcore.xq1d.qnpn13g2[ic] @q.xbias.xqaa.qnpn13g2[ic] @q.xbias.xqab.qnpn13g2[ic] @q.xbias.xqac.qnpn13g2[ic] @q.xbias.xqad.qnpn13g2[ic] @q.xcore.xq2.qnpn13g2[ic] @q.xcore.xqba.qnpn13g2[ic] @q.xcore.xqbb.qnpn13g2[ic] @q.xcore.xqbc.qnpn13g2[ic] @q.xifbuf.xqk.qnpn13g2[ic] @q.xifbuf.xqsr.qnpn13g2[ic] v(ifn)
-tran $&tmax 12.5n 0 $&tmax
+tran $&tmax $&tstop 0 $&tmax
 let iq1 = @q.xcore.xq1a.qnpn13g2[ic] + @q.xcore.xq1b.qnpn13g2[ic] + @q.xcore.xq1c.qnpn13g2[ic] + @q.xcore.xq1d.qnpn13g2[ic]
 let iqa = @q.xbias.xqaa.qnpn13g2[ic] + @q.xbias.xqab.qnpn13g2[ic] + @q.xbias.xqac.qnpn13g2[ic] + @q.xbias.xqad.qnpn13g2[ic]
 let iload = @q.xcore.xq2.qnpn13g2[ic] + @q.xcore.xqba.qnpn13g2[ic] + @q.xcore.xqbb.qnpn13g2[ic] + @q.xcore.xqbc.qnpn13g2[ic]

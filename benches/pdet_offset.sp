@@ -1,6 +1,7 @@
 TUSMIX detector pair offset, both copies biased and fed 35.6 mV at 2.4 GHz, no LO
 
-.param aif=35.6m aref=35.6m
+.param aif=35.6m aref=35.6m if_db=0
+.csparam if_db={if_db}
 
 * VBD: the bias block's reference diode, 100 uA through 2 kohm
 Vcal cal 0 {vdd}
@@ -39,7 +40,7 @@ set wr_vecnames
 * source amplitudes for 35.6 mV at each IN
 ac lin 1 2.4g 2.4g
 let gain_if = mag(v(in_if))
-let amp_if = 35.6m / gain_if
+let amp_if = 35.6m * 10^(if_db / 20) / gain_if
 let gain_ref = mag(v(in_ref))
 let amp_ref = 35.6m / gain_ref
 alterparam aif = $&amp_if

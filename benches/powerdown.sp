@@ -1,18 +1,20 @@
 powerdown: EN falls from active with LO, RF and CLK off, VDDL present
 .include spice/tusmix.spice
+.include spice/tusmix_cal.spice
 
 * supplies
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 
-* EN falls at 20 ns, code at its reset value 16
+* EN falls at 20 ns
 ven en 0 pwl(0 {vddl} 20n {vddl} 20.1n 0)
-vcal cal 0 0
-vc4 c4 0 {vddl}
-vc3 c3 0 0
-vc2 c2 0 0
-vc1 c1 0 0
-vc0 c0 0 0
+
+* The routed SAR logic leaks from VDDL, so it sits in the bench with CLK
+* stopped. RST_N is held low at the start, which gives the operating point
+* defined flip-flops, and the logic then shows code 16 with CAL low.
+vrst rst_n 0 pwl(0 0 5n 0 5.1n {vddl})
+vstart start 0 0
+xcal vddl 0 clk rst_n en start cmp c4 c3 c2 c1 c0 cal tusmix_cal
 
 * 50 ohm sources, off
 vrf rfs 0 0
@@ -37,6 +39,7 @@ save v(en) v(vdd) v(vddl) v(x1.vload) i(vdd) i(vddl) v(x1.vbrf) v(x1.vbbl) v(x1.
 + v(x1.rfb) v(x1.vbdet) v(x1.xbias.nc) v(x1.xbias.nf) v(x1.xbias.nm) v(x1.xcore.b2) v(x1.xcore.bb)
 + v(x1.xifbuf.bf) v(x1.xifbuf.sb) v(x1.xifbuf.vk) v(x1.xpdi.ab) v(x1.xpdi.bb) v(x1.xpdi.bo) v(x1.xpdi.rb) v(x1.xpdi.vc)
 + v(x1.xpdr.ab) v(x1.xpdr.bb) v(x1.xpdr.bo) v(x1.xpdr.rb) v(x1.xpdr.vc)
++ v(c4) v(c3) v(c2) v(c1) v(c0) v(cal)
 tran 0.1n 320n 0 0.5n
 
 * active before EN falls
@@ -72,14 +75,31 @@ foreach base x1.rfb x1.vbbl x1.vbdet x1.vbrf x1.xbias.nc x1.xbias.nf x1.xbias.nm
   end
 end
 
+* code 16 and CAL low from the logic after its reset
+let code_held = 1
+meas tran c4_min min v(c4) from=10n to=320n
+if c4_min < half_l
+  let code_held = 0
+end
+foreach line c3 c2 c1 c0 cal
+  meas tran line_max max v($line) from=10n to=320n
+  if line_max > half_l
+    let code_held = 0
+  end
+end
+
 * A start that was not active proves nothing about the pull-downs, so print no figure then.
 let active_min = 0.9 * vdd_on
 if vload_start > active_min
-  echo "idd_ua = $&idd_ua"
-  echo "idd_vdd_ua = $&idd_vdd_ua"
-  echo "idd_vddl_ua = $&idd_vddl_ua"
-  echo "vb_max_v = $&vb_max_v"
-  echo "t_lines_low_ns = $&t_lines_low_ns"
+  if code_held > 0
+    echo "idd_ua = $&idd_ua"
+    echo "idd_vdd_ua = $&idd_vdd_ua"
+    echo "idd_vddl_ua = $&idd_vddl_ua"
+    echo "vb_max_v = $&vb_max_v"
+    echo "t_lines_low_ns = $&t_lines_low_ns"
+  else
+    echo "the SAR logic did not hold code 16 with CAL low"
+  end
 else
   echo "the macro did not start active: VLOAD at $&vload_start V"
 end

@@ -297,6 +297,271 @@ the load current than in the first cut, and its shot noise reaches the IF
 node directly. The row is a stretch
 goal and gates nothing; the bleeder's noise is the first thing to look at.
 
+Model
+-----
+
+The model (tusmix/model.py) holds Q1's programmed current at every code and
+the gain at -40 dBm at a few codes, with the LO on. Between those codes the
+gain is linear in the logarithm of the programmed current, because Q1's
+transconductance follows its current. The programmed current comes from the
+DAC's current into VBRF at all 32 codes (bias_dac bench, DC), turned into
+Q1's current by a straight line fitted to the programmed currents that the
+transients read at the fit codes. The compression of the -32 dBm calibration
+tone is a third-order term fitted to the gain at code 16 and -32 dBm, and the
+detector pair answers with its slope and the LO shift of the pdet bench.
+
+The model bench fits all of this from the corner's own runs each time: the
+mixer at codes 0, 8, 24 and 31 at -40 dBm and at code 16 at -32 dBm, bias_dac,
+pdet and noise. At tt (signoff sim, scratch run on the design of this commit,
+extracted core and bias) the fit gives 5.60, 6.95, 8.48 and 8.88 dB at the fit
+codes, programmed currents of 0.244 to 0.522 mA, a current fit residual of
+0.24 uA, a largest step of 0.192 dB, a range of 3.28 dB, no reversal and the
+target at code 9. At slow and fast the largest step is 0.165 and 0.226 dB and
+the range 2.84 and 3.83 dB, with no reversal and the targets at codes 13 and
+11. The model bench takes 7.4 to 8.2 CPU minutes a corner.
+
+**The model's P1dB came out 2 to 20 dB too high.** With the law straight
+in the logarithm of the current between the fit points, the model's P1dB was
+-22.1 dBm at tt and -2.4 dBm at fast (model runs of this commit's design),
+where the compression bench gives -24.3 dBm at tt. The compression of the
+calibration tone is the model's small-signal gain at code 16 less the gain at
+-32 dBm, only 0.01 to 0.17 dB, and the straight segments read the bent law at
+code 16 0.05 to 0.08 dB low. The law is now a monotone cubic through the fit
+points (Fritsch and Carlson), which reads code 16 within 0.005 to 0.015 dB of
+the transistors (trim runs below, model error at code 16) and gives P1dB of
+-23.9, -25.7 and -20.5 dBm at tt, slow and fast. The cubic keeps the fit
+points and never overshoots them, so it adds no reversal. The P1dB limit is
+judged on the compression bench.
+
+**fault_dac_weights.** Swapping the tracks of DAC units 2 and 3 in the bias
+layout moves 8 LSB of current at code 4 and 4 LSB at code 8. On a patched copy
+at tt the model bench gives a largest step of 0.964 dB and two reversals
+(0.192 dB and none on the design), so trim_step fails, and with it the row at
+typical alone (model_step_typical) that the fault is judged on, so that it
+reruns one model fit and not three.
+
+Trim and spread
+---------------
+
+The trim bench fits the model at its corner, runs tusmix_cal in Icarus with
+the model behind the comparator, and then simulates the macro at the code
+found and at code 16 (RF -40 dBm). A third run (benches/refstep.sp) holds the
+found code with the LO on and sets REF 0.5 dB below the model's IF amplitude,
+then 0.5 dB above it, and reads one comparator decision at each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code found (model target)
+     - Gain at the code (dB)
+     - Model there (dB)
+     - Model error (dB)
+     - IF against REF below and above (dB)
+   * - tt
+     - 9 (9)
+     - 7.08
+     - 7.08
+     - 0.015
+     - -0.39, +0.61
+   * - slow
+     - 13 (13)
+     - 7.20
+     - 7.19
+     - 0.013
+     - -0.34, +0.66
+   * - fast
+     - 11 (11)
+     - 6.98
+     - 6.96
+     - 0.020
+     - -0.48, +0.52
+
+These are signoff sim runs of the trim bench on the design of this commit,
+with the extracted core and bias. The model error is the worse of the found
+code and code 16 (7.85, 7.45 and 7.59 dB on the transistors at tt, slow and
+fast). A trim run takes 11.0 to 12.5 CPU minutes.
+
+**The first refstep read at slow was wrong.** The bench read CMP 5 ns after
+each clock edge. At slow (ss, -20 C, VDDL 1.08 V) with 7 to 9 mV between the
+detector outputs the comparator took more than 5 ns to regenerate (its output
+nodes at 0.23 and 0.43 V 5 ns after the edge), so CMP still showed the first
+decision and the run counted one error. The SAR takes CMP a whole clock
+period after the edge, and the output latch holds the decision through the
+clock's low half, so the bench now reads CMP 9.5 ns after the edge, at the
+end of the high half, and runs to 54 ns. At slow both decisions are then
+right.
+
+The refstep run reads the IF about 0.1 dB lower than the mixer bench, because
+it runs at 2 ps (Time step below), so REF sits 0.34 to 0.48 dB below and 0.52
+to 0.66 dB above the IF that it reads instead of 0.5. Both margins exceed the step's error, and both
+decisions come out right. REF steps up, not down: the REF detector's hold node
+charges within about 10 ns but discharges with about 45 ns, and a first try
+that stepped REF down read the second decision before it had settled.
+
+The spread bench takes one mismatch sample's law from the core block alone at
+codes 6 and 18 (10 ns runs), its detector pair offset and slope from two
+pdet_offset runs 1 dB apart, and the comparator's offset, then runs the same
+search. Over the six samples at each corner (signoff sim, scratch runs on the
+design of this commit, schematic detectors and comparator, extracted core and
+bias):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain after trim (dB)
+     - Codes found
+     - Detector pair offset (mV)
+     - Comparator offset (mV)
+   * - tt
+     - 6.74 to 7.19
+     - 4 to 7
+     - -4.60 to 1.93
+     - -0.78 to 0.43
+   * - slow
+     - 6.83 to 7.14
+     - 5 to 11
+     - -2.73 to 1.49
+     - -0.52 to 0.41
+   * - fast
+     - 6.68 to 7.38
+     - 8 to 11
+     - -7.68 to 3.38
+     - -1.03 to 0.27
+
+The gain after trim spans 0.70 dB over the corners and samples against the
+3 dB goal. Every search ended on its model's own target. A sample takes about
+130 s of ngspice time (two core runs of 43 to 47 s, the comparator 22 s, the
+bias and the detector pair 17 s) and about 2.1 CPU minutes in all.
+
+Calibration logic
+-----------------
+
+**An abort in the last clock of a search changed CODE later.** The first
+tusmix_cal had one trim register, written by a commit flop that EN does not
+clear. With EN falling in the last clock of step 5 and CLK stopped, the commit
+stayed armed, and the first clock edge after EN rose wrote the aborted search's
+result (CODE 11, then 19 with no request). The logic bench found it at once
+(one failure). Two trim registers now take turns, and the flop that picks the
+one on show flips only while the synchronised EN is high (design review R46).
+
+sar_sim (cocotb on Icarus, 9 s) runs 597 searches with 1350 checks: targets
+at every code and boundary from previous codes 0, 15, 16 and 31, EN falling at
+every step at wait counts 0, 1, 62 and 63 with 0, 1 and 2 trailing clock edges, EN toggling with
+CLK stopped, START held for 2000 cycles and high at EN rising, a request during a search, a
+completed search kept through a power-down, and the reset test in five orders.
+It gives no failure and no unknown output. With fault_sar_keep it gives 680
+failures.
+
+Placement, routing and timing of tusmix_cal
+--------------------------------------------
+
+tusmix_cal (rtl/tusmix_cal.sv) is placed and routed by the stock
+OpenROAD-flow-scripts flow of ihp-sg13g2 (flow/config.mk), and flow/run.sh
+then times the routed netlist with OpenSTA, one corner to a session, with
+the flow's own extracted SPEF. The script is the command bench sar_flow in
+signoff/tusmix.toml (`make flow` runs it into build/sar_flow) and prints
+its figures as `name = value`. The logic runs on VDDL from the 50 MHz CLK
+pad, so constraint.sdc gives a 20 ns period, 5% early and late derates,
+input and output delays on CMP, CODE and CAL, and a 10 ns max delay with
+no hold check on the asynchronous EN, START and RST_N. The flow repairs at
+both Liberty corners (CORNERS = slow fast) with a hold margin of 0.1 ns,
+and routes on the cells' own track grid with 0.3 layer adjustment and fill
+placed ahead of detailed routing. The flow runs on two threads, which we fix
+because the router's result may depend on the thread count. OR_SEED is not
+set. Two runs gave the same DEF and netlist.
+
+Results of `signoff sim signoff/tusmix.toml sar_flow`, from the routed
+layout and its extracted parasitics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+     - Worst path
+   * - Routing violations
+     - 0
+     - 0
+     -
+   * - Worst slack at slow, 1.08 V, 125 C (ns)
+     - at least 0
+     - 0.312
+     - hold, CMP into trim0[0]
+   * - Worst slack at fast, 1.32 V, -40 C (ns)
+     - at least 0
+     - 0.130
+     - hold, trim1[4] into itself
+   * - Setup slack at slow and fast (ns)
+     -
+     - 8.15, 9.10
+     - CAL to CODE[0] against the 10 ns output delay
+   * - Slew, capacitance and fanout violations
+     -
+     - 0
+     -
+   * - Die, cells
+     -
+     - 80.5 by 80.5 um, 188 cells
+     - 34 flip-flops, fill not counted
+
+One run takes about 1.5 CPU minutes (77 to 97 s over five runs, 88 s of
+user and system time for the last `signoff sim`, 73 s of wall time) on
+this 8-core machine.
+
+**Six drivers carried no parasitics.** OpenSTA reported six unannotated
+drivers at both corners. They are clkload0/Y to clkload5/Y, the inverters
+that the clock tree builder adds as dummy loads to even out its leaves.
+Their outputs drive no net, so the router has nothing to extract. We let
+through only drivers named clkloadN/Y whose output pin drives no net in
+the timed netlist, which sta.tcl lists, so a routed net without parasitics
+still fails the bench. The one tie cell drives a routed net and is
+annotated, and so are the input ports.
+
+**OpenSTA crashed when asked for the violation counts.**
+sta::max_slew_violation_count and its siblings give a segmentation fault in
+OpenSTA 3.1 when they are called before the first timing update, so
+sta.tcl asks for them after report_checks.
+
+**The powerdown bench includes the routed logic.** The routed Verilog is
+written as a subcircuit of the kit's standard cells (spice/tusmix_cal.spice,
+by `python3 -m tusmix.sar_flow netlist`), and flow/run.sh prints
+netlist_differs = 1 when a fresh run gives another netlist than the one
+committed. The bench holds RST_N low for its first 5 ns so that the
+operating point starts with defined flip-flops, then keeps CLK stopped, and
+prints no figure unless the logic holds code 16 with CAL low. signoff drops
+a deck's own include of the kit's cell library as a model file, so the
+library is given under [spice] in signoff/tusmix.toml. Power-down current at
+fast (`signoff sim signoff/tusmix.toml powerdown --corner fast`, tusmix_core
+and tusmix_bias extracted, the other blocks from their schematics, the logic
+as kit cell netlists without wiring):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - VDD (uA)
+     - VDDL (uA)
+     - Both (uA)
+     - CPU time (s)
+   * - Without the logic, code from sources
+     - 0.033
+     - 0.027
+     - 0.060
+     - 5
+   * - With the routed logic
+     - 0.033
+     - 1.592
+     - 1.625
+     - 50
+
+The row (2 uA at fast) is met with 0.38 uA to spare. The VDDL side is over
+the plan's 1.2 uA. The logic adds 1.57 uA, of which the 34 flip-flops
+account for about 1.05 uA at the plan's 31 nA each (an estimate, not
+simulated alone). At tt and slow the whole macro draws 0.038 and 0.006 uA.
+
 Power
 -----
 
@@ -371,14 +636,57 @@ run that took 6.0 with four):
      - 1
      - six powers instead of eight, 2 ps instead of 1 ps (P1dB -24.27 against
        -24.32 dBm at 1 ps), 10 ns a power instead of 12.5 (-24.25 dBm)
+   * - powerdown
+     - 0.1
+     - 0.8 at fast
+     - 3
+     - the routed tusmix_cal as kit cells (188 cells) in the bench
+   * - model
+     - new
+     - 7.6 at slow, 8.2 at fast
+     - 3, and 1 for fault_dac_weights
+     - five mixer runs of 69 to 100 s, pdet 69 to 72 s, bias_dac 7 to 8 s,
+       noise 2 to 3 s, one after another
+   * - trim
+     - new
+     - 11.0 at tt, 12.4 at slow and fast
+     - 3
+     - the model bench's runs but noise, the mixer at the found code and at
+       code 16, and the 54 ns refstep run at 2 ps
+   * - spread
+     - new
+     - 2.0 to 2.2 a sample
+     - 18
+     - the core at two codes (43 to 47 s each), the comparator 22 s, bias_dac
+       and the detector pair twice 17 s
+   * - sar_sim
+     - new
+     - 0.2
+     - 1, and 1 for fault_sar_keep
+     - Icarus under cocotb, 9 s of wall time
+   * - sar_flow
+     - new
+     - 1.5
+     - 1
+     - the stock OpenROAD flow on two threads and OpenSTA at two corners
 
-A scratch sign-off run of signoff/tusmix.toml on the design of this commit
-(before the headroom and compression changes, and with KLU, see Simulation
-traps) took 160.5 CPU minutes and 21.4 minutes on 8 cores, including the 30
-comparator and 30 detector-offset samples. calcheck (6.5 CPU minutes) is still
-over the 5 that a macro bench run should take; its two codes of 45 ns at 2 ps
-are the least that still gives one settled decision a code.
-Faults rerun their rows (powerdown, polarity) and add about 3 CPU minutes.
+A scratch sign-off run of signoff/tusmix.toml on commit 2730c9c (before the
+headroom and compression changes, and with KLU, see Simulation traps) took
+160.5 CPU minutes and 21.4 minutes on 8 cores, including the 30 comparator and
+30 detector-offset samples. calcheck took 6.5 CPU minutes at slow then; at tt
+it now takes 2.9 (signoff sim on the design of this commit).
+
+The model, trim and spread benches run their decks one at a time, because
+signoff already runs the corners and samples side by side, and each run folder
+keeps its ngspice CPU time in cpu.txt. From the runs in the table they add
+about 100 CPU minutes to the sign-off (model 24, trim 36, spread 38, logic 2),
+and the faults add about 8 more (fault_dac_weights reruns the model at tt).
+That puts the whole run above the 200 CPU minutes that a 2-core machine
+finishes inside CI's 120 minutes. The trim bench must repeat the model's fit
+at its corner, and its refstep run (107 s) and the two mixer runs at the found
+code and at code 16 (70 s each) are what a trimmed figure needs, so the
+next cuts are the pdet run that both fits make (70 s, of which the model needs
+only the slope and the LO shift) and the mixer run length of the fit.
 
 Time step
 ---------
@@ -448,6 +756,20 @@ this commit (extracted core and bias, 0.4 ps), cut short after the fact at
      - 0.132
 
 The mixer bench now stops at 10 ns, which saves a fifth of its CPU time.
+
+Measurements
+------------
+
+**The harmonic reader broke on its own detrend.** `harmonic_amplitude` took
+the DFT over whole periods of the harmonic and took the drift off with a line
+through the means of single periods. The fundamental has no zero mean over a
+period of its harmonic, so that line ate part of it and leaked into the bins:
+a pure IF tone with a known second harmonic read 0.93 to 1.43 times the true
+H2, and a record with no LO at all read 53 uV in the LO bin. The drift is now
+taken off over periods of the fundamental and the harmonic read from the same
+spectrum. The detector's LO residue (calcheck and pdet) uses this reader, so
+its figures could change. calcheck reads 0.354% at tt (0.35% in the sign-off run of
+commit a17db53), and the pdet bench 0.865%.
 
 Simulation traps
 ----------------

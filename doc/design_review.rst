@@ -327,3 +327,98 @@ it with decks of its own and reported the five cases below.
        itself the signal path gives 1.03 V at code 0 (doc/crossings.rst), so
        the case stands and is listed (crossing_if_floor).
      - if_dc_code16, make crossings; listed in signoff/pending.
+
+Review of the calibration logic
+-------------------------------
+
+Before tusmix_cal was written, a fresh reviewer got the specification and the
+plan of the SAR alone (its ports, the search and the abort, and the logic
+bench) and worked the sequences through clock by clock: an abort at every
+step at wait counts 0, 1, 62 and 63 with the clock running on for up to two
+cycles, EN toggling with the clock stopped, a start request during a search,
+and the reset release in five orders. It reported the five cases below. An
+abort at any step and count, and EN toggling with the clock stopped, showed
+no fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R41
+     - The saved code was written only at a start request and restored at
+       every EN fall, so the normal power-down after a completed search
+       threw the result away (19 back to 11). An asynchronous load of a
+       data value would also need the kit's set-and-reset scan flop, with a
+       restore pulse only 1.7 times its minimum width.
+     - high
+     - Two registers: the trim register (reset 16) is written only when a
+       search completes, and the trial register works the search. CODE
+       shows the trial register while CAL is high and the trim register
+       otherwise, so an abort only clears CAL. The commit is armed one
+       clock ahead by a flop that EN does not clear, so an abort near the
+       last edge leaves the old or the new code in all five bits.
+     - sar_sim: a completed search kept through a power-down; aborts at
+       every step (logic_bench).
+   * - R42
+     - START was an unsynchronised level. Held high, it restarted a search
+       on the clock after one ended; held across an abort it started a
+       search on EN rising without a new request; an edge in a setup window
+       could load 16 without starting a search.
+     - high
+     - START passes two flip-flops, and a request is a rising edge of the
+       synchronised level taken only while enabled and idle. Its history
+       reads high while EN is low or in reset, so a level held across reset
+       or EN rising is no request. A request during a search is ignored.
+     - sar_sim: start held for 2000 cycles, start high at EN rising, a
+       request during a search (logic_bench).
+   * - R43
+     - The first trial code was not defined. Setting bit 4 on a previous
+       code of 31 tested 31, cleared bit 4 and ended at 15 where 30 was
+       right.
+     - medium
+     - A request loads 10000 into the trial register; each step writes its
+       decision into its bit and sets the next bit down.
+     - sar_sim: every target code and boundary from previous codes 0, 15,
+       16 and 31 (logic_bench).
+   * - R44
+     - The 64-clock wait had no budget, and a bench whose comparator follows
+       the code at once passes any wait. A falling step of 8 codes needs a
+       detector decay time constant under 340 ns.
+     - medium
+     - The detector's hold node charges within about 10 ns and discharges
+       through its sink with about 45 ns (refstep bench: a REF step that
+       falls was still unsettled 18 ns later, so that bench steps REF up).
+       The 1.28 us wait covers 28 decay time constants. The logic bench's
+       comparator decides on clock edges with a first-order lag of the
+       detector levels.
+     - sar_sim (logic_bench); pdet (settling figures); trim's refstep run
+       (calcheck_ref_steps).
+   * - R45
+     - Reset did not reach the EN synchroniser, so with EN and START high at
+       the release and the clock starting later, CAL went unknown in a
+       gate-level run.
+     - low
+     - The synchroniser and every control flop are cleared by reset or EN
+       low. Only the trial and trim registers, the flop that picks the trim
+       register on show (R46) and the commit flop take reset alone.
+     - sar_sim: the reset test in five orders (logic_unknown).
+   * - R46
+     - Found by the logic bench, not by the reviewer: with the single trim
+       register of R41, EN falling in the last clock of step 5 with CLK
+       stopped left the commit armed, and the first clock edge after EN rose
+       wrote the aborted search's result (CODE 11, then 19 without a
+       request).
+     - high
+     - Two trim registers take turns. The commit writes the register that
+       is not on show, and a single flop, which flips only while the
+       synchronised EN is high, picks the one on show. An abort before that
+       flip keeps the old code, and an EN edge at the flip decides one flop,
+       so CODE is the old or the new code in all five bits.
+     - sar_sim: EN low at every step at wait counts 0, 1, 62 and 63, with 0, 1 and 2 trailing
+       edges and EN high again (logic_bench); the single-register version
+       gives 1 failure there.

@@ -15,7 +15,8 @@ def table(if_amplitude, growth=0.0):
     envelope = if_amplitude * (1 + growth * time / time[-1])
     return {
         "time": time,
-        "v(if)": envelope * np.sin(2 * math.pi * IF_HZ * time) + 0.03 * np.sin(2 * math.pi * LO_HZ * time),
+        "v(if)": envelope * np.sin(2 * math.pi * IF_HZ * time) + 0.03 * np.sin(2 * math.pi * LO_HZ * time)
+        + 0.01 * if_amplitude * np.sin(4 * math.pi * IF_HZ * time) + 0.1 * if_amplitude * np.cos(6 * math.pi * IF_HZ * time),
         "v(vdd)": np.full_like(time, 2.5),
         "v(vddl)": np.full_like(time, 1.2),
         "i(vdd)": -4e-3 + 1e-3 * np.sin(2 * math.pi * LO_HZ * time),
@@ -37,6 +38,14 @@ def test_known_gain_power_and_currents():
     assert figures["load_ma"] == pytest.approx(1.3, rel=1e-3)
     assert figures["follower_ma"] == pytest.approx(1.1, rel=1e-3)
     assert figures["ifn_dc_v"] == pytest.approx(1.2, rel=1e-3)
+    assert figures["lo_at_if_mv"] == pytest.approx(30.0, rel=1e-2)
+    assert figures["if_h2_dbc"] == pytest.approx(-40.0, abs=0.05)
+    assert figures["if_h3_dbc"] == pytest.approx(-20.0, abs=0.05)
+
+
+def test_gain_at_another_power():
+    figures = measure(table(source_amplitude(-32)), rf_dbm=-32)
+    assert figures["gain_db"] == pytest.approx(0.0, abs=0.02)
 
 
 def test_unsettled_amplitude_fails():

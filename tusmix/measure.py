@@ -30,14 +30,13 @@ def resample(time, value, start, end, points):
     return np.interp(grid, time, np.asarray(value, dtype=float))
 
 
-def tone_amplitude(time, value, frequency, periods, points_per_period=256):
-    """Amplitude of one tone by a coherent DFT over whole periods of it.
+def periods_spectrum(time, value, frequency, periods, points_per_period=256):
+    """DFT over exactly `periods` whole periods of `frequency`, and its point count.
 
-    The window holds exactly `periods` periods of `frequency`, so every tone
-    at a whole multiple of frequency / periods lands in its own bin. A slow
-    drift of the DC level would still leak into the bin, so a straight line
-    through the means of the single periods is taken off first; a tone at a
-    multiple of `frequency` has zero mean over each period and is untouched.
+    Every tone at a whole multiple of frequency / periods lands in its own bin.
+    A slow drift of the DC level would still leak into the bins, so a straight
+    line through the means of the single periods is taken off first; a tone at
+    a multiple of `frequency` has zero mean over each period and is untouched.
     """
     start, end = whole_periods(time, frequency, periods)
     points = periods * points_per_period
@@ -47,20 +46,28 @@ def tone_amplitude(time, value, frequency, periods, points_per_period=256):
         centres = np.arange(periods) + 0.5
         slope, offset = np.polyfit(centres, means, 1)
         samples = samples - (offset + slope * np.arange(points) / points_per_period)
-    spectrum = np.fft.rfft(samples)
+    return np.fft.rfft(samples), points
+
+
+def tone_amplitude(time, value, frequency, periods, points_per_period=256):
+    """Amplitude of one tone by a coherent DFT over whole periods of it."""
+    spectrum, points = periods_spectrum(time, value, frequency, periods, points_per_period)
     return 2.0 * abs(spectrum[periods]) / points
 
 
-def harmonic_amplitude(time, value, tone, periods, fundamental=IF_HZ):
-    """Amplitude of a harmonic of `fundamental` over its last `periods` whole periods.
+def harmonic_amplitude(time, value, tone, periods, fundamental=IF_HZ, points_per_period=256):
+    """Amplitude of a harmonic of `fundamental` over the last `periods` whole periods of the fundamental.
 
-    The window then holds whole periods of the fundamental and of the tone, so
-    neither leaks into the other's bin.
+    The drift is taken off over periods of the fundamental, never of the
+    harmonic, because the fundamental has no zero mean over a harmonic's period.
     """
     harmonic = tone / fundamental
     if round(harmonic) < 1 or abs(harmonic - round(harmonic)) > 1e-6:
         raise MeasureError(f"{tone:g} Hz is not a harmonic of {fundamental:g} Hz")
-    return tone_amplitude(time, value, tone, periods * round(harmonic))
+    if 2 * round(harmonic) >= points_per_period:
+        raise MeasureError(f"{points_per_period} points a period cannot hold harmonic {round(harmonic)}")
+    spectrum, points = periods_spectrum(time, value, fundamental, periods, points_per_period)
+    return 2.0 * abs(spectrum[periods * round(harmonic)]) / points
 
 
 def period_average(time, value, frequency, periods=1, end=None):

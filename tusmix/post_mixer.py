@@ -2,8 +2,8 @@
 
 import sys
 
-from tusmix.measure import (IF_HZ, MeasureError, gain_db, period_average, source_amplitude,
-                            tone_amplitude)
+from tusmix.measure import (IF_HZ, LO_HZ, MeasureError, gain_db, harmonic_amplitude, period_average,
+                            source_amplitude, tone_amplitude)
 from tusmix.waveform import WaveformError, read_table, report, run_dir
 
 RF_DBM = -40.0
@@ -11,7 +11,7 @@ PERIODS = 4
 SETTLED_DB = 0.05
 
 
-def measure(table):
+def measure(table, rf_dbm=RF_DBM):
     time = table["time"]
     amplitude = tone_amplitude(time, table["v(if)"], IF_HZ, PERIODS)
 
@@ -25,13 +25,16 @@ def measure(table):
     power = period_average(time, -(table["v(vdd)"] * table["i(vdd)"] + table["v(vddl)"] * table["i(vddl)"]),
                            IF_HZ, PERIODS)
     return {
-        "gain_db": gain_db(amplitude, source_amplitude(RF_DBM)),
+        "gain_db": gain_db(amplitude, source_amplitude(rf_dbm)),
         "power_mw": power * 1e3,
         "iq1_ma": period_average(time, table["iq1"], IF_HZ, PERIODS) * 1e3,
         "iq1_programmed_ma": period_average(time, table["iqa"], IF_HZ, PERIODS) * 1e3,
         "load_ma": period_average(time, table["iload"], IF_HZ, PERIODS) * 1e3,
         "follower_ma": period_average(time, table["ifollow"], IF_HZ, PERIODS) * 1e3,
         "ifn_dc_v": period_average(time, table["vifn"], IF_HZ, PERIODS),
+        "lo_at_if_mv": harmonic_amplitude(time, table["v(if)"], LO_HZ, PERIODS) * 1e3,
+        "if_h2_dbc": gain_db(harmonic_amplitude(time, table["v(if)"], 2 * IF_HZ, PERIODS), amplitude),
+        "if_h3_dbc": gain_db(harmonic_amplitude(time, table["v(if)"], 3 * IF_HZ, PERIODS), amplitude),
     }
 
 

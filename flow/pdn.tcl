@@ -1,0 +1,12 @@
+# Supply grid without a core ring: Metal1 rails tied to TopMetal1 stripes,
+# which are the block's VDD and VSS pins for the macro top.
+add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
+add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+global_connect
+
+set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
+
+define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal1}
+add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.44} -pitch {7.56} -offset {0} -followpins
+add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.2} -pitch {30.0} -offset {8.0}
+add_pdn_connect -grid {grid} -layers {Metal1 TopMetal1}
