@@ -681,12 +681,14 @@ signoff already runs the corners and samples side by side, and each run folder
 keeps its ngspice CPU time in cpu.txt. From the runs in the table they add
 about 100 CPU minutes to the sign-off (model 24, trim 36, spread 38, logic 2),
 and the faults add about 8 more (fault_dac_weights reruns the model at tt).
-That puts the whole run above the 200 CPU minutes that a 2-core machine
-finishes inside CI's 120 minutes. The trim bench must repeat the model's fit
-at its corner, and its refstep run (107 s) and the two mixer runs at the found
-code and at code 16 (70 s each) are what a trimmed figure needs, so the
-next cuts are the pdet run that both fits make (70 s, of which the model needs
-only the slope and the LO shift) and the mixer run length of the fit.
+The whole CI run of commit a6e659d (``bash .ci/run`` in a fresh clone with an
+empty HOME, unit tests and all three configurations) then took 173 CPU
+minutes and 27.4 minutes on 8 cores, of which the spec check of
+signoff/tusmix.toml took 20.2 minutes and its faults 6.3. That is within the
+200 CPU minutes that a 2-core machine finishes inside CI's 120 minutes, with
+little to spare. The next cuts, if they are needed, are the pdet run that
+both fits make (70 s, of which the model needs only the slope and the LO
+shift) and the mixer run length of the fit.
 
 Time step
 ---------

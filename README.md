@@ -2,8 +2,9 @@
 
 TUSMIX is a 24 GHz receive mixer hard macro on IHP SG13G2 for a duty-cycled
 wireless sensor node. It converts 24 GHz RF with a 21.6 GHz LO to a 2.4 GHz IF
-with about 7.5 dB of conversion gain at mid code, drawing about 10.5 mW while
-listening and a few nanoamperes in power-down.
+with about 7 dB of conversion gain after trim, drawing about 10.5 mW while
+listening and 1.6 uA in power-down at the fast corner, almost all of it the
+trim logic's leakage.
 
 The core is a single-ended npn13G2 cascode mixer. RF drives the bases of the
 common-emitter stage Q1 (four instances, each with a DC emitter resistor that a
@@ -42,7 +43,7 @@ layouts.
 ## Results
 
 The figures below come from the sign-off run that `bash .ci/run` made on commit
-a17db53 in a fresh clone (`signoff run signoff/tusmix.toml`, bench named in the
+a6e659d in a fresh clone (`signoff run signoff/tusmix.toml`, bench named in the
 last column), with tusmix_core and tusmix_bias extracted from their layouts and
 every other block simulated from its schematic, unless the row says otherwise. The slow corner is
 ss at 2.3 V and -20 C, the fast corner ff at 2.7 V and 85 C; headroom runs at
@@ -53,10 +54,18 @@ ss at 2.3 V and -20 C, the fast corner ff at 2.7 V and 85 C; headroom runs at
 | Conversion gain before trim, code 16, RF -40 dBm (dB) | at least 5 at tt | 7.85 | 7.45 | 7.59 | mixer |
 | Same, over 6 mismatch samples (dB) | at least 0 | 7.61 to 8.11 | 7.02 to 7.73 | 7.24 to 7.83 | mixer, samples |
 | Untrimmed spread over corners and samples (dB) | (goal) | 1.09 | | | goal untrimmed_spread_db |
-| Gain law, codes 0 to 31: range, largest step (dB) | step at most 0.5 (model) | 3.49, 0.22 | 2.99, 0.18 | 4.19, 0.27 | make gainlaw-corners, signal path at 1 ps, commit f26344a |
+| Model gain law, codes 0 to 31: range, largest step (dB) | range at least 1, step at most 0.5 | 3.28, 0.19 | 2.84, 0.16 | 3.83, 0.23 | model |
+| Trim range less the untrimmed spread (dB) | at least 1 (goal) | 1.76 | | | goal trim_range_margin_db |
+| Gain law of the signal path: range, largest step (dB) | | 3.49, 0.22 | 2.99, 0.18 | 4.19, 0.27 | make gainlaw-corners, signal path at 1 ps, commit f26344a |
+| Code found by the search (model's target) | | 9 (9) | 13 (13) | 11 (11) | trim |
+| Gain after trim at the code found, RF -40 dBm (dB) | at least 5 | 7.08 | 7.20 | 6.98 | trim |
+| Model error, worse of the code found and code 16 (dB) | at most 1 | 0.015 | 0.013 | 0.020 | trim |
+| Wrong decisions with REF 0.5 dB below and above the IF there | 0 (project) | 0 | 0 | 0 | trim |
+| Gain after trim, 6 mismatch samples (dB, model) | at least 5 | 6.74 to 7.19 | 6.83 to 7.14 | 6.68 to 7.38 | spread |
+| Spread of the gain after trim, corners and samples (dB) | at most 3 (goal) | 0.70 | | | goal trim_spread_db |
 | Input 1 dB compression, code 16 (dBm) | at least -28 at tt | -24.25 | | | compression |
 | Active power, both supplies (mW) | at most 16 at tt | 10.5 | | | mixer |
-| Power-down current, both supplies (uA) | at most 2 at fast | | | 0.060 | powerdown |
+| Power-down current, both supplies, with the routed SAR logic (uA) | at most 2 at fast | | | 1.62 | powerdown |
 | Highest HBT base in power-down (mV) | at most 100 | 1.8 | 3.5 | 1.4 | powerdown |
 | Bias lines below 0.1 V after EN falls (ns) | at most 15 (project) | 7.43 | 7.63 | 7.45 | powerdown |
 | Wake-up to 2% current and 5 mV IF DC (ns) | at most 200 | 40.2 | 45.7 | 33.3 | wakeup |
@@ -72,8 +81,11 @@ ss at 2.3 V and -20 C, the fast corner ff at 2.7 V and 85 C; headroom runs at
 | Detector pair offset, sigma of 30 samples (mV) | at most 3.6 (project) | 2.15 | | | pdet_offset |
 | Comparator offset, sigma of 30 samples (mV) | at most 1 | 0.49 | | | comparator |
 | SSB noise figure, estimate (dB) | at most 14 (stretch) | 21.1 | | | noise |
+| LO at the IF port, 21.6 GHz (mV) | | 17.0 | 12.7 | 22.3 | mixer |
+| IF second and third harmonics (dBc) | | -47.7, -58.1 | -44.0, -66.3 | -50.2, -73.7 | mixer |
+| SAR logic bench: failures, unknown outputs after reset | 0, 0 | 0, 0 | | | sar_sim |
+| SAR logic routed: violations; worst slack at slow and fast (ns) | 0; at least 0 | 0; 0.31, 0.13 | | | sar_flow |
 | tusmix_core, tusmix_bias: DRC, LVS | clean, match | pass, pass | | | signoff/tusmix_core.toml, signoff/tusmix_bias.toml |
-| Gain after trim, spread after trim, model error | | not built | | | pending |
 
 The gain laws against code are in doc/gainlaw_tt.md, doc/gainlaw_slow.md,
 doc/gainlaw_fast.md and, with the input inductor at 80% and 120%,
@@ -82,11 +94,12 @@ path alone (benches/core.sp) at a 1 ps step on commit f26344a, before CIF went
 from 25 to 18 fF and RA from 440 to 430 um, which raised the gain by about
 0.3 dB; every law rises with the code with no reversal. The runs at the
 crossings of the corner ranges are in doc/crossings.rst, and the step
-convergence in doc/convergence_tt.md. Parts of the specification that are not
-built or not met yet are listed, with their reasons, in
-[signoff/pending](signoff/pending), which CI prints.
+convergence in doc/convergence_tt.md. Cases of the project's own that are
+still open (the gain and the IF node at the crossings of the corner ranges)
+are listed, with their reasons, in [signoff/pending](signoff/pending), which
+CI prints.
 
-![Gain law at typical](doc/gainlaw_tt.png)
+![Gain against code at the three corners](doc/datasheet_gain_code.png)
 
 ![tusmix_core layout](doc/tusmix_core_layout.png)
 
@@ -114,8 +127,11 @@ ngspice 45, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with
 OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, the IHP SG13G2 kit under
 `$PDK_ROOT` and Python 3 with the packages of requirements.txt (cocotb among
 them). Only a run
-whose last line reads SIGNOFF PASS is signed off; today the run ends in SIGNOFF
-OPEN, because the items in signoff/pending are not done.
+whose last line reads SIGNOFF PASS is signed off. The run of a6e659d ends in
+SIGNOFF PASS for signoff/tusmix.toml (36 of 36 rows, both goals with bounds,
+4 of 4 planted faults), signoff/tusmix_core.toml (with its planted LVS fault)
+and signoff/tusmix_bias.toml. It took 27.4 minutes on 8 cores and 173 CPU
+minutes. signoff/pending lists the project's own cases that are still open.
 
 On a fresh machine:
 
