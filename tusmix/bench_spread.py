@@ -3,7 +3,6 @@
 import sys
 
 from tusmix import deck, post_mixer, post_pdet_offset
-from tusmix.fit import MIXER_COLUMNS
 from tusmix.measure import MeasureError
 from tusmix.model import CODES, Detector, Model, ModelError, programmed_currents
 from tusmix.offset import OffsetError, offset_from_table
@@ -27,8 +26,7 @@ def spread(folder, header, netlist):
     logs = dict(zip(jobs, deck.run_all([(folder / name, text) for name, text in jobs.items()])))
 
     dac_ua = [deck.printed(logs["bias"], f"dac_ua_{code}") for code in CODES]
-    runs = {code: post_mixer.measure(read_table(folder / f"code{code}" / "mixer.txt", MIXER_COLUMNS))
-            for code in LAW_CODES}
+    runs = {code: post_mixer.measure_run(folder / f"code{code}") for code in LAW_CODES}
     currents, _ = programmed_currents(dac_ua, {code: runs[code]["iq1_programmed_ma"] for code in LAW_CODES})
 
     pair = post_pdet_offset.figures(read_table(folder / "pair" / "pdet_offset.txt", ("time", "v(out_if)", "v(out_ref)")))

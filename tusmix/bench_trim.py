@@ -3,7 +3,7 @@
 import sys
 
 from tusmix import deck, post_mixer, post_refstep
-from tusmix.fit import MIXER_COLUMNS, fit, mixer_deck
+from tusmix.fit import fit, mixer_deck
 from tusmix.measure import MeasureError
 from tusmix.model import CAL_CODE, FIT_DBM, ModelError
 from tusmix.waveform import WaveformError, read_table
@@ -32,8 +32,8 @@ def trim(folder, header, netlist):
     })
     deck.run_all([(folder / name, text) for name, text in jobs.items()])
 
-    found = post_mixer.measure(read_table(folder / "found" / "mixer.txt", MIXER_COLUMNS))
-    mid = found if code == CAL_CODE else post_mixer.measure(read_table(folder / "mid" / "mixer.txt", MIXER_COLUMNS))
+    found = post_mixer.measure_run(folder / "found")
+    mid = found if code == CAL_CODE else post_mixer.measure_run(folder / "mid")
     steps = post_refstep.figures(read_table(folder / "refstep" / "refstep.txt", REFSTEP_COLUMNS))
 
     figures.update({

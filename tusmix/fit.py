@@ -7,9 +7,6 @@ from tusmix import deck, post_mixer, post_noise, post_pdet
 from tusmix.model import CAL_CODE, CAL_DBM, CODES, FIT_CODES, FIT_DBM, Detector, Model, programmed_currents
 from tusmix.waveform import read_table
 
-MIXER_COLUMNS = ["time", "v(if)", "v(vdd)", "v(vddl)", "i(vdd)", "i(vddl)", "iq1", "iqa", "iload", "ifollow", "vifn"]
-
-
 def mixer_deck(header, netlist, code, power_dbm):
     return deck.compose("benches/mixer.sp", header, netlist, {"code": code, "prf": power_dbm})
 
@@ -29,9 +26,8 @@ def fit(folder, header, netlist, noise=True):
     dac_ua = [deck.printed(logs["bias"], f"dac_ua_{code}") for code in CODES]
 
     # macro transients with the LO on
-    runs = {code: post_mixer.measure(read_table(folder / f"code{code}" / "mixer.txt", MIXER_COLUMNS))
-            for code in FIT_CODES}
-    cal = post_mixer.measure(read_table(folder / "cal" / "mixer.txt", MIXER_COLUMNS), CAL_DBM)
+    runs = {code: post_mixer.measure_run(folder / f"code{code}") for code in FIT_CODES}
+    cal = post_mixer.measure_run(folder / "cal", CAL_DBM)
     currents, residual = programmed_currents(dac_ua, {code: runs[code]["iq1_programmed_ma"] for code in FIT_CODES})
 
     # detector pair, and the noise estimate at code 16

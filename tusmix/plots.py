@@ -7,8 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
+from tusmix import run_folder
 from tusmix.datasheet import load_report
 from tusmix.measure import IF_HZ, MeasureError, gain_db, moving_period_average, source_amplitude, tone_amplitude
+from tusmix.model import CODES, FIT_CODES
 from tusmix.post_compression import POWERS_DBM, p1db
 from tusmix.post_wakeup import EN_RISE_S, wake_time
 from tusmix.run_folder import RunError, netlists, printed, run_commit
@@ -16,8 +18,6 @@ from tusmix.waveform import WaveformError, read_table
 
 CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
-CODES = range(32)
-FIT_CODES = (0, 8, 24, 31)
 LOAD_OHMS = 200.0
 MIXER_CODE = 16
 
@@ -31,9 +31,9 @@ class PlotError(RunError):
 
 
 def bench_folder(run, bench, corner):
-    folder = Path(run) / "spec" / bench / corner
-    if not folder.is_dir():
-        raise PlotError(f"bench {bench} has no run at {corner} in {run} (no folder {folder})")
+    folder = run_folder.bench_folder(run, bench, corner)
+    if folder is None:
+        raise PlotError(f"bench {bench} has no run at {corner} in {run} (no folder {Path(run) / 'spec' / bench / corner})")
     return folder
 
 

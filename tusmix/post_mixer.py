@@ -1,12 +1,14 @@
 """Gain, power and Q1 current of the mixer bench."""
 
 import sys
+from pathlib import Path
 
 from tusmix.measure import (IF_HZ, LO_HZ, MeasureError, gain_db, harmonic_amplitude, period_average,
                             source_amplitude, tone_amplitude)
 from tusmix.waveform import WaveformError, read_table, report, run_dir
 
 RF_DBM = -40.0
+COLUMNS = ["time", "v(if)", "v(vdd)", "v(vddl)", "i(vdd)", "i(vddl)", "iq1", "iqa", "iload", "ifollow", "vifn"]
 PERIODS = 4
 SETTLED_DB = 0.05
 
@@ -38,10 +40,13 @@ def measure(table, rf_dbm=RF_DBM):
     }
 
 
+def measure_run(folder, rf_dbm=RF_DBM):
+    """Figures of the mixer.txt that one run of the mixer or core deck wrote in `folder`."""
+    return measure(read_table(Path(folder) / "mixer.txt", COLUMNS), rf_dbm)
+
+
 def main():
-    columns = ["time", "v(if)", "v(vdd)", "v(vddl)", "i(vdd)", "i(vddl)", "iq1", "iqa", "iload", "ifollow", "vifn"]
-    return report("post_mixer", lambda: measure(read_table(run_dir() / "mixer.txt", columns)),
-                  (WaveformError, MeasureError))
+    return report("post_mixer", lambda: measure_run(run_dir()), (WaveformError, MeasureError))
 
 
 if __name__ == "__main__":

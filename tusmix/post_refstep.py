@@ -31,10 +31,10 @@ def figures(table):
         raise MeasureError("the run does not hold both decision edges and their reads")
 
     result = {"errors": 0}
-    for name, edge, end in (("below", found[0], found[0]), ("above", found[1], found[1])):
-        if_amplitude = window_amplitude(time, table["v(if)"], end)
-        ref_amplitude = window_amplitude(time, table["v(ref)"], end)
-        if end > STEP and end - WINDOW_PERIODS / IF_HZ < STEP:
+    for name, edge in zip(("below", "above"), found):
+        if_amplitude = window_amplitude(time, table["v(if)"], edge)
+        ref_amplitude = window_amplitude(time, table["v(ref)"], edge)
+        if edge > STEP and edge - WINDOW_PERIODS / IF_HZ < STEP:
             raise MeasureError("the REF window reaches across the step")
         decision = float(np.interp(edge + READ_AFTER, time, table["v(cmp)"])) > threshold
         distance = 20 * math.log10(ref_amplitude / if_amplitude)
