@@ -74,3 +74,14 @@ def test_slope_from_both_codes_in_either_order():
     assert figures["decision_errors"] == 0
     falling = summarise({0: high, 31: low})
     assert falling["detector_slope_mv_db"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_margins_name_the_side_each_code_must_be_on():
+    low, high = run(20.0, 35.6, False), run(56.0, 35.6, True)
+    figures = summarise({0: low, 31: high})
+    assert figures["margin_db_code0"] == pytest.approx(20 * math.log10(35.6 / 20.0), rel=1e-3)
+    assert figures["margin_db_code31"] == pytest.approx(20 * math.log10(56.0 / 35.6), rel=1e-3)
+
+    # a range that lies wholly above REF leaves code 0 with a negative margin
+    above = summarise({0: run(45.0, 35.6, True), 31: high})
+    assert above["margin_db_code0"] == pytest.approx(-20 * math.log10(45.0 / 35.6), rel=1e-3)

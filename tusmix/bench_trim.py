@@ -3,6 +3,7 @@
 import sys
 
 from tusmix import deck, post_mixer, post_refstep
+from tusmix.bench_model import law_figures
 from tusmix.fit import fit, mixer_deck
 from tusmix.measure import MeasureError
 from tusmix.model import CAL_CODE, FIT_DBM, ModelError
@@ -36,6 +37,7 @@ def trim(folder, header, netlist):
     mid = found if code == CAL_CODE else post_mixer.measure_run(folder / "mid")
     steps = post_refstep.figures(read_table(folder / "refstep" / "refstep.txt", REFSTEP_COLUMNS))
 
+    figures.update(law_figures(model))
     figures.update({
         "code": code,
         "target_code": model.target_code(),

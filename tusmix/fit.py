@@ -58,4 +58,6 @@ def fit(folder, header, netlist, noise=True):
     for code in FIT_CODES:
         figures[f"fit_gain_db_code{code}"] = runs[code]["gain_db"]
         figures[f"fit_programmed_ma_code{code}"] = runs[code]["iq1_programmed_ma"]
+        figures[f"fit_ifn_dc_v_code{code}"] = runs[code]["ifn_dc_v"]
+        figures[f"fit_bleeder_ma_code{code}"] = runs[code]["load_ma"] - runs[code]["iq1_ma"]
     return model, figures

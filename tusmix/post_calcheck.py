@@ -57,6 +57,9 @@ def summarise(by_code):
     for code, code_figures in by_code.items():
         for name in ("if_mv", "ref_mv", "distance_db", "pdi_v", "pdr_v", "decisions"):
             figures[f"{name}_code{code}"] = code_figures[name]
+    # code 0 must read below REF and code 31 above it, each by the margin
+    figures["margin_db_code0"] = -low["distance_db"]
+    figures["margin_db_code31"] = high["distance_db"]
     figures["detector_slope_mv_db"] = (high["pdi_v"] - low["pdi_v"]) * 1e3 / span_db
     figures["lo_residue_pct"] = max(code_figures["lo_residue_pct"] for code_figures in by_code.values())
     return figures

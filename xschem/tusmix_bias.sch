@@ -19,11 +19,7 @@ C {iopin.sym} -200 330 0 0 {name=p12 lab=VBBL}
 C {iopin.sym} -200 360 0 0 {name=p13 lab=VCAS}
 C {iopin.sym} -200 390 0 0 {name=p14 lab=VBEF}
 C {iopin.sym} -200 420 0 0 {name=p15 lab=VBDET}
-T {reference for Q1 (VBRF)} 0 -10 0 0 0.3 0.3 {}
-C {sg13g2_pr/rsil.sym} 100 80 0 0 {name=RA model=rsil spiceprefix=X w=1u l=430u b=0 m=1 body=VSS}
-C {lab_pin.sym} 100 50 0 1 {name=l1 lab=VBIAS}
-C {lab_pin.sym} 100 110 0 1 {name=l2 lab=VBRF}
-T {about 3.0k, 0.5 mA, drawn like RL so the load drop tracks VDD and the rsil corner} 130 120 0 0 0.15 0.15 {}
+T {reference for Q1 (VBRF), fed by MPS} 0 -10 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 420 80 0 0 {name=QAA model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 440 50 0 1 {name=l500 lab=VBRF}
 C {lab_pin.sym} 400 80 0 0 {name=l501 lab=VBRF}
@@ -69,10 +65,10 @@ C {lab_pin.sym} 1380 170 0 1 {name=l710 lab=EAD}
 C {lab_pin.sym} 1380 230 0 1 {name=l711 lab=VSS}
 T {as REAA} 1410 240 0 0 0.15 0.15 {}
 T {reference for the bleeder (VBBL)} 0 250 0 0 0.3 0.3 {}
-C {sg13g2_pr/rsil.sym} 100 340 0 0 {name=RB model=rsil spiceprefix=X w=1u l=320u b=0 m=1 body=VSS}
+C {sg13g2_pr/rsil.sym} 100 340 0 0 {name=RB model=rsil spiceprefix=X w=1u l=268u b=0 m=1 body=VSS}
 C {lab_pin.sym} 100 310 0 1 {name=l11 lab=VBIAS}
 C {lab_pin.sym} 100 370 0 1 {name=l12 lab=VBBL}
-T {about 2.2k, 0.7 mA at code 0, drawn like RL} 130 380 0 0 0.15 0.15 {}
+T {about 1.9k, drawn like RL so the load follows VDD and the rsil corner; Q1s share is taken out of it by the legs and QDX} 130 380 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 420 340 0 0 {name=QB model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 440 310 0 1 {name=l13 lab=VBBL}
 C {lab_pin.sym} 400 340 0 0 {name=l14 lab=VBBL}
@@ -87,11 +83,7 @@ C {sg13g2_pr/cap_cmim.sym} 1060 340 0 0 {name=CB model=cap_cmim spiceprefix=X w=
 C {lab_pin.sym} 1060 310 0 1 {name=l19 lab=VBBL}
 C {lab_pin.sym} 1060 370 0 1 {name=l20 lab=VSS}
 T {0.6 pF decoupling of the reference node} 1090 380 0 0 0.15 0.15 {}
-T {DAC master} 0 510 0 0 0.3 0.3 {}
-C {sg13g2_pr/rsil.sym} 100 600 0 0 {name=RM model=rsil spiceprefix=X w=1u l=1480u b=0 m=1 body=VSS}
-C {lab_pin.sym} 100 570 0 1 {name=l21 lab=VBIAS}
-C {lab_pin.sym} 100 630 0 1 {name=l22 lab=NM}
-T {about 10.4k sets the DAC total to about 0.30 mA, rsil like RA and RB} 130 640 0 0 0.15 0.15 {}
+T {DAC master, fed by MPM} 0 510 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 420 600 0 0 {name=QM0 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 440 570 0 1 {name=l23 lab=NM}
 C {lab_pin.sym} 400 600 0 0 {name=l24 lab=NM}
@@ -197,13 +189,13 @@ C {sg13g2_pr/rppd.sym} 420 1380 0 0 {name=RED2 model=rppd spiceprefix=X w=2.0u l
 C {lab_pin.sym} 420 1350 0 1 {name=l85 lab=ED2}
 C {lab_pin.sym} 420 1410 0 1 {name=l86 lab=VSS}
 T {unit 10.3k divided by 4} 450 1420 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 1380 0 0 {name=MA2 model=sg13_lv_pmos spiceprefix=X w=8u l=0.13u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 1380 0 0 {name=MA2 model=sg13_lv_pmos spiceprefix=X w=8u l=0.13u ng=2 m=1}
 C {lab_pin.sym} 760 1410 0 1 {name=l87 lab=D2}
 C {lab_pin.sym} 720 1380 0 0 {name=l88 lab=CODE2}
 C {lab_pin.sym} 760 1350 0 1 {name=l89 lab=VBRF}
 C {lab_pin.sym} 760 1380 0 1 {name=l90 lab=VBRF}
 T {steers the leg to VBRF when CODE2 is low, width scales with the leg for 0.6 V of gate drive} 770 1420 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 1380 0 0 {name=MB2 model=sg13_lv_pmos spiceprefix=X w=8u l=0.13u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 1380 0 0 {name=MB2 model=sg13_lv_pmos spiceprefix=X w=8u l=0.13u ng=2 m=1}
 C {lab_pin.sym} 1080 1410 0 1 {name=l91 lab=D2}
 C {lab_pin.sym} 1040 1380 0 0 {name=l92 lab=CODEB2}
 C {lab_pin.sym} 1080 1350 0 1 {name=l93 lab=VBBL}
@@ -232,13 +224,13 @@ C {sg13g2_pr/rppd.sym} 420 1640 0 0 {name=RED3 model=rppd spiceprefix=X w=4.0u l
 C {lab_pin.sym} 420 1610 0 1 {name=l107 lab=ED3}
 C {lab_pin.sym} 420 1670 0 1 {name=l108 lab=VSS}
 T {unit 10.3k divided by 8} 450 1680 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 1640 0 0 {name=MA3 model=sg13_lv_pmos spiceprefix=X w=16u l=0.13u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 1640 0 0 {name=MA3 model=sg13_lv_pmos spiceprefix=X w=16u l=0.13u ng=4 m=1}
 C {lab_pin.sym} 760 1670 0 1 {name=l109 lab=D3}
 C {lab_pin.sym} 720 1640 0 0 {name=l110 lab=CODE3}
 C {lab_pin.sym} 760 1610 0 1 {name=l111 lab=VBRF}
 C {lab_pin.sym} 760 1640 0 1 {name=l112 lab=VBRF}
 T {steers the leg to VBRF when CODE3 is low, width scales with the leg for 0.6 V of gate drive} 770 1680 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 1640 0 0 {name=MB3 model=sg13_lv_pmos spiceprefix=X w=16u l=0.13u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 1640 0 0 {name=MB3 model=sg13_lv_pmos spiceprefix=X w=16u l=0.13u ng=4 m=1}
 C {lab_pin.sym} 1080 1670 0 1 {name=l113 lab=D3}
 C {lab_pin.sym} 1040 1640 0 0 {name=l114 lab=CODEB3}
 C {lab_pin.sym} 1080 1610 0 1 {name=l115 lab=VBBL}
@@ -277,13 +269,13 @@ C {sg13g2_pr/rppd.sym} 1060 1900 0 0 {name=RED4B model=rppd spiceprefix=X w=4u l
 C {lab_pin.sym} 1060 1870 0 1 {name=l135 lab=ED4B}
 C {lab_pin.sym} 1060 1930 0 1 {name=l136 lab=VSS}
 T {unit 10.3k divided by 8} 1090 1940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 1900 0 0 {name=MA4 model=sg13_lv_pmos spiceprefix=X w=32u l=0.13u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 1900 0 0 {name=MA4 model=sg13_lv_pmos spiceprefix=X w=32u l=0.13u ng=8 m=1}
 C {lab_pin.sym} 1400 1930 0 1 {name=l137 lab=D4}
 C {lab_pin.sym} 1360 1900 0 0 {name=l138 lab=CODE4}
 C {lab_pin.sym} 1400 1870 0 1 {name=l139 lab=VBRF}
 C {lab_pin.sym} 1400 1900 0 1 {name=l140 lab=VBRF}
-T {steers the MSB to VBRF when CODE4 is low} 1410 1940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1900 0 0 {name=MB4 model=sg13_lv_pmos spiceprefix=X w=32u l=0.13u ng=1 m=1}
+T {steers the MSB to VBRF when CODE4 is low, 4 um fingers} 1410 1940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1900 0 0 {name=MB4 model=sg13_lv_pmos spiceprefix=X w=32u l=0.13u ng=8 m=1}
 C {lab_pin.sym} 1720 1930 0 1 {name=l141 lab=D4}
 C {lab_pin.sym} 1680 1900 0 0 {name=l142 lab=CODEB4}
 C {lab_pin.sym} 1720 1870 0 1 {name=l143 lab=VBBL}
@@ -374,3 +366,109 @@ C {sg13g2_pr/rppd.sym} 740 2940 0 0 {name=REDT model=rppd spiceprefix=X w=0.5u l
 C {lab_pin.sym} 740 2910 0 1 {name=l191 lab=EDT}
 C {lab_pin.sym} 740 2970 0 1 {name=l192 lab=VSS}
 T {2k, 0.2 V drop as the detectors' sinks use} 770 2980 0 0 0.15 0.15 {}
+T {delta-VBE reference: Q1s share and the DAC rise with temperature, not with VDD} 0 3090 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 420 3180 0 0 {name=QT1A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 440 3150 0 1 {name=l1000 lab=NT}
+C {lab_pin.sym} 400 3180 0 0 {name=l1001 lab=NT}
+C {lab_pin.sym} 440 3210 0 1 {name=l1002 lab=VSS}
+C {lab_pin.sym} 440 3180 0 1 {name=l1003 lab=VSS}
+T {one of four unit diodes, four instances average the VBE mismatch} 450 3220 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 740 3180 0 0 {name=QT1B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 760 3150 0 1 {name=l1004 lab=NT}
+C {lab_pin.sym} 720 3180 0 0 {name=l1005 lab=NT}
+C {lab_pin.sym} 760 3210 0 1 {name=l1006 lab=VSS}
+C {lab_pin.sym} 760 3180 0 1 {name=l1007 lab=VSS}
+T {as QT1A} 770 3220 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 1060 3180 0 0 {name=QT1C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1080 3150 0 1 {name=l1008 lab=NT}
+C {lab_pin.sym} 1040 3180 0 0 {name=l1009 lab=NT}
+C {lab_pin.sym} 1080 3210 0 1 {name=l1010 lab=VSS}
+C {lab_pin.sym} 1080 3180 0 1 {name=l1011 lab=VSS}
+T {as QT1A} 1090 3220 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 1380 3180 0 0 {name=QT1D model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1400 3150 0 1 {name=l1012 lab=NT}
+C {lab_pin.sym} 1360 3180 0 0 {name=l1013 lab=NT}
+C {lab_pin.sym} 1400 3210 0 1 {name=l1014 lab=VSS}
+C {lab_pin.sym} 1400 3180 0 1 {name=l1015 lab=VSS}
+T {as QT1A} 1410 3220 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 420 3340 0 0 {name=QT2A model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 440 3310 0 1 {name=l1016 lab=NG}
+C {lab_pin.sym} 400 3340 0 0 {name=l1017 lab=NT}
+C {lab_pin.sym} 440 3370 0 1 {name=l1018 lab=ER}
+C {lab_pin.sym} 440 3340 0 1 {name=l1019 lab=VSS}
+T {eight times QT1A, 54 mV of delta-VBE at 27 C} 450 3380 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 740 3340 0 0 {name=QT2B model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 760 3310 0 1 {name=l1020 lab=NG}
+C {lab_pin.sym} 720 3340 0 0 {name=l1021 lab=NT}
+C {lab_pin.sym} 760 3370 0 1 {name=l1022 lab=ER}
+C {lab_pin.sym} 760 3340 0 1 {name=l1023 lab=VSS}
+T {as QT2A} 770 3380 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 1060 3340 0 0 {name=QT2C model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 1080 3310 0 1 {name=l1024 lab=NG}
+C {lab_pin.sym} 1040 3340 0 0 {name=l1025 lab=NT}
+C {lab_pin.sym} 1080 3370 0 1 {name=l1026 lab=ER}
+C {lab_pin.sym} 1080 3340 0 1 {name=l1027 lab=VSS}
+T {as QT2A} 1090 3380 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 1380 3340 0 0 {name=QT2D model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 1400 3310 0 1 {name=l1028 lab=NG}
+C {lab_pin.sym} 1360 3340 0 0 {name=l1029 lab=NT}
+C {lab_pin.sym} 1400 3370 0 1 {name=l1030 lab=ER}
+C {lab_pin.sym} 1400 3340 0 1 {name=l1031 lab=VSS}
+T {as QT2A} 1410 3380 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 100 3340 0 0 {name=RP model=rppd spiceprefix=X w=1u l=4.2u b=0 m=1 body=VSS}
+C {lab_pin.sym} 100 3310 0 1 {name=l1032 lab=ER}
+C {lab_pin.sym} 100 3370 0 1 {name=l1033 lab=VSS}
+T {about 1.1k: 50 uA a side at 27 C; rppd for its small temperature coefficient} 130 3380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 3500 0 0 {name=MP1 model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=1 m=1}
+C {lab_pin.sym} 440 3530 0 1 {name=l1034 lab=NG}
+C {lab_pin.sym} 400 3500 0 0 {name=l1035 lab=NG}
+C {lab_pin.sym} 440 3470 0 1 {name=l1036 lab=VBIAS}
+C {lab_pin.sym} 440 3500 0 1 {name=l1037 lab=VBIAS}
+T {mirror input, 20 um for about 0.35 V of overdrive at ss and -20 C} 450 3540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 740 3500 0 0 {name=MP2 model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=1 m=1}
+C {lab_pin.sym} 760 3530 0 1 {name=l1038 lab=NT}
+C {lab_pin.sym} 720 3500 0 0 {name=l1039 lab=NG}
+C {lab_pin.sym} 760 3470 0 1 {name=l1040 lab=VBIAS}
+C {lab_pin.sym} 760 3500 0 1 {name=l1041 lab=VBIAS}
+T {as MP1, feeds the diodes} 770 3540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1060 3500 0 0 {name=MPS model=sg13_hv_pmos spiceprefix=X w=260u l=1u ng=13 m=1}
+C {lab_pin.sym} 1080 3530 0 1 {name=l1042 lab=VBRF}
+C {lab_pin.sym} 1040 3500 0 0 {name=l1043 lab=NG}
+C {lab_pin.sym} 1080 3470 0 1 {name=l1044 lab=VBIAS}
+C {lab_pin.sym} 1080 3500 0 1 {name=l1045 lab=VBIAS}
+T {13 units of MP1: Q1s reference at code 31, about 0.67 mA at 27 C} 1090 3540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 3500 0 0 {name=MPM model=sg13_hv_pmos spiceprefix=X w=100u l=1u ng=5 m=1}
+C {lab_pin.sym} 1400 3530 0 1 {name=l1046 lab=NM}
+C {lab_pin.sym} 1360 3500 0 0 {name=l1047 lab=NG}
+C {lab_pin.sym} 1400 3470 0 1 {name=l1048 lab=VBIAS}
+C {lab_pin.sym} 1400 3500 0 1 {name=l1049 lab=VBIAS}
+T {5 units of MP1 into the master: a 15 uA LSB at 27 C} 1410 3540 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 100 3500 0 0 {name=RSU model=rhigh spiceprefix=X w=0.5u l=73.5u b=0 m=1 body=VSS}
+C {lab_pin.sym} 100 3470 0 1 {name=l1050 lab=VBIAS}
+C {lab_pin.sym} 100 3530 0 1 {name=l1051 lab=NT}
+T {about 200k start-up feed, 8 uA, one percent of the loop current} 130 3540 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 1700 3500 0 0 {name=RNM model=rhigh spiceprefix=X w=0.5u l=36.8u b=0 m=1 body=VSS}
+C {lab_pin.sym} 1700 3470 0 1 {name=l1052 lab=NM}
+C {lab_pin.sym} 1700 3530 0 1 {name=l1053 lab=VSS}
+T {about 100k, discharges the master line in power-down} 1730 3540 0 0 0.15 0.15 {}
+T {code-0 share of Q1, taken out of the bleeder reference} 0 3610 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 420 3700 0 0 {name=QDXA model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 440 3670 0 1 {name=l1054 lab=VBBL}
+C {lab_pin.sym} 400 3700 0 0 {name=l1055 lab=NM}
+C {lab_pin.sym} 440 3730 0 1 {name=l1056 lab=EDXA}
+C {lab_pin.sym} 440 3700 0 1 {name=l1057 lab=VSS}
+T {8 units, always on VBBL} 450 3740 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 740 3700 0 0 {name=REDXA model=rppd spiceprefix=X w=4u l=19.44u b=0 m=1 body=VSS}
+C {lab_pin.sym} 740 3670 0 1 {name=l1058 lab=EDXA}
+C {lab_pin.sym} 740 3730 0 1 {name=l1059 lab=VSS}
+T {unit 10.3k divided by 8} 770 3740 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 1060 3700 0 0 {name=QDXB model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 1080 3670 0 1 {name=l1060 lab=VBBL}
+C {lab_pin.sym} 1040 3700 0 0 {name=l1061 lab=NM}
+C {lab_pin.sym} 1080 3730 0 1 {name=l1062 lab=EDXB}
+C {lab_pin.sym} 1080 3700 0 1 {name=l1063 lab=VSS}
+T {4 more units, 12 in all against 43 at code 31} 1090 3740 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1380 3700 0 0 {name=REDXB model=rppd spiceprefix=X w=2u l=19.44u b=0 m=1 body=VSS}
+C {lab_pin.sym} 1380 3670 0 1 {name=l1064 lab=EDXB}
+C {lab_pin.sym} 1380 3730 0 1 {name=l1065 lab=VSS}
+T {unit 10.3k divided by 4} 1410 3740 0 0 0.15 0.15 {}
