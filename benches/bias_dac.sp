@@ -17,7 +17,7 @@ vc2 c2 0 pulse(0 {vddl} 40n 0.1n 0.1n 39.9n 80n)
 vc3 c3 0 pulse(0 {vddl} 80n 0.1n 0.1n 79.9n 160n)
 vc4 c4 0 pulse(0 {vddl} 160n 0.1n 0.1n 159.9n 320n)
 
-x1 vbias vdbias vddl 0 c4 c3 c2 c1 c0 fcb vbrf vbbl vcas vbef vbdet tusmix_bias
+x1 vbias vdbias vddl 0 c4 c3 c2 c1 c0 fcb vbrf vbbl vcas vbef vbdet 0 tusmix_bias
 
 .control
 save i(vbrf) i(vbbl)

@@ -26,7 +26,7 @@ rlo los lo 50
 xmatch rf rfb 0 rf_match
 xcore vdd ifn rfb lo vbrf vbbl vcas 0 tusmix_core
 xifbuf vdd ifn vbef vdd if 0 tusmix_ifbuf
-xbias vdd 0 vddl 0 c4 c3 c2 c1 c0 vdd vbrf vbbl vcas vbef vbdet tusmix_bias
+xbias vdd 0 vddl 0 c4 c3 c2 c1 c0 vdd vbrf vbbl vcas vbef vbdet 0 tusmix_bias
 
 * next stage
 rload if 0 200

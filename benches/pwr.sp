@@ -13,7 +13,7 @@ VCAL cal_src 0 PWL(0 0 1200n 0 1200.1n {vddl} 1300n {vddl} 1300.1n 0 1400n 0 140
 REN en_src en 1k
 RCAL cal_src cal 1k
 
-Xdut vdd vddl 0 en cal vbias vdbias vload vdet fc fcb vbrf vbbl vcas vbef vbdet tusmix_pwr
+Xdut vdd vddl 0 en cal vbias vdbias vload vdet fc fcb vbrf vbbl vcas vbef vbdet boff tusmix_pwr
 
 * neighbours
 RBIAS vbias 0 5k

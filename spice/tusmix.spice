@@ -14,8 +14,8 @@ xcore VLOAD IFN RFB LO VBRF VBBL VCAS VSS tusmix_core
 xifbuf VLOAD IFN VBEF FCB IF VSS tusmix_ifbuf
 
 * bias and power-down
-xbias VBIAS VDBIAS VDDL VSS CODE4 CODE3 CODE2 CODE1 CODE0 FCB VBRF VBBL VCAS VBEF VBDET tusmix_bias
-xpwr VDD VDDL VSS EN CAL VBIAS VDBIAS VLOAD VDET FC FCB VBRF VBBL VCAS VBEF VBDET tusmix_pwr
+xbias VBIAS VDBIAS VDDL VSS CODE4 CODE3 CODE2 CODE1 CODE0 FCB VBRF VBBL VCAS VBEF VBDET BOFF tusmix_bias
+xpwr VDD VDDL VSS EN CAL VBIAS VDBIAS VLOAD VDET FC FCB VBRF VBBL VCAS VBEF VBDET BOFF tusmix_pwr
 
 * calibration detectors and comparator
 xpdi VDET VSS IF PDI VBDET tusmix_pdet

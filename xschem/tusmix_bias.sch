@@ -19,6 +19,7 @@ C {iopin.sym} -200 330 0 0 {name=p12 lab=VBBL}
 C {iopin.sym} -200 360 0 0 {name=p13 lab=VCAS}
 C {iopin.sym} -200 390 0 0 {name=p14 lab=VBEF}
 C {iopin.sym} -200 420 0 0 {name=p15 lab=VBDET}
+C {iopin.sym} -200 450 0 0 {name=p16 lab=BOFF}
 T {reference for Q1 (VBRF), fed by MPS} 0 -10 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 420 80 0 0 {name=QAA model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 440 50 0 1 {name=l500 lab=VBRF}
@@ -419,25 +420,25 @@ C {sg13g2_pr/rppd.sym} 100 3340 0 0 {name=RP model=rppd spiceprefix=X w=1u l=4.2
 C {lab_pin.sym} 100 3310 0 1 {name=l1032 lab=ER}
 C {lab_pin.sym} 100 3370 0 1 {name=l1033 lab=VSS}
 T {about 1.1k: 50 uA a side at 27 C; rppd for its small temperature coefficient} 130 3380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 3500 0 0 {name=MP1 model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 3500 0 0 {name=MP1 model=sg13_hv_pmos spiceprefix=X w=10u l=1u ng=1 m=1}
 C {lab_pin.sym} 440 3530 0 1 {name=l1034 lab=NG}
 C {lab_pin.sym} 400 3500 0 0 {name=l1035 lab=NG}
 C {lab_pin.sym} 440 3470 0 1 {name=l1036 lab=VBIAS}
 C {lab_pin.sym} 440 3500 0 1 {name=l1037 lab=VBIAS}
-T {mirror input, 20 um for about 0.35 V of overdrive at ss and -20 C} 450 3540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 740 3500 0 0 {name=MP2 model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=1 m=1}
+T {mirror input, 10 um: its gate line with MPS and MPM settles the loop in about 15 ns} 450 3540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 740 3500 0 0 {name=MP2 model=sg13_hv_pmos spiceprefix=X w=10u l=1u ng=1 m=1}
 C {lab_pin.sym} 760 3530 0 1 {name=l1038 lab=NT}
 C {lab_pin.sym} 720 3500 0 0 {name=l1039 lab=NG}
 C {lab_pin.sym} 760 3470 0 1 {name=l1040 lab=VBIAS}
 C {lab_pin.sym} 760 3500 0 1 {name=l1041 lab=VBIAS}
 T {as MP1, feeds the diodes} 770 3540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1060 3500 0 0 {name=MPS model=sg13_hv_pmos spiceprefix=X w=260u l=1u ng=13 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1060 3500 0 0 {name=MPS model=sg13_hv_pmos spiceprefix=X w=130u l=1u ng=13 m=1}
 C {lab_pin.sym} 1080 3530 0 1 {name=l1042 lab=VBRF}
 C {lab_pin.sym} 1040 3500 0 0 {name=l1043 lab=NG}
 C {lab_pin.sym} 1080 3470 0 1 {name=l1044 lab=VBIAS}
 C {lab_pin.sym} 1080 3500 0 1 {name=l1045 lab=VBIAS}
 T {13 units of MP1: Q1s reference at code 31, about 0.67 mA at 27 C} 1090 3540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1380 3500 0 0 {name=MPM model=sg13_hv_pmos spiceprefix=X w=100u l=1u ng=5 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 3500 0 0 {name=MPM model=sg13_hv_pmos spiceprefix=X w=50u l=1u ng=5 m=1}
 C {lab_pin.sym} 1400 3530 0 1 {name=l1046 lab=NM}
 C {lab_pin.sym} 1360 3500 0 0 {name=l1047 lab=NG}
 C {lab_pin.sym} 1400 3470 0 1 {name=l1048 lab=VBIAS}
@@ -447,10 +448,6 @@ C {sg13g2_pr/rhigh.sym} 100 3500 0 0 {name=RSU model=rhigh spiceprefix=X w=0.5u 
 C {lab_pin.sym} 100 3470 0 1 {name=l1050 lab=VBIAS}
 C {lab_pin.sym} 100 3530 0 1 {name=l1051 lab=NT}
 T {about 200k start-up feed, 8 uA, one percent of the loop current} 130 3540 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1700 3500 0 0 {name=RNM model=rhigh spiceprefix=X w=0.5u l=36.8u b=0 m=1 body=VSS}
-C {lab_pin.sym} 1700 3470 0 1 {name=l1052 lab=NM}
-C {lab_pin.sym} 1700 3530 0 1 {name=l1053 lab=VSS}
-T {about 100k, discharges the master line in power-down} 1730 3540 0 0 0.15 0.15 {}
 T {code-0 share of Q1, taken out of the bleeder reference} 0 3610 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 420 3700 0 0 {name=QDXA model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 440 3670 0 1 {name=l1054 lab=VBBL}
@@ -472,3 +469,32 @@ C {sg13g2_pr/rppd.sym} 1380 3700 0 0 {name=REDXB model=rppd spiceprefix=X w=2u l
 C {lab_pin.sym} 1380 3670 0 1 {name=l1064 lab=EDXB}
 C {lab_pin.sym} 1380 3730 0 1 {name=l1065 lab=VSS}
 T {unit 10.3k divided by 4} 1410 3740 0 0 0.15 0.15 {}
+T {start-up and power-down of the reference} 0 3850 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 3950 0 0 {name=MPDNT model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 440 3920 0 1 {name=l2004 lab=NT}
+C {lab_pin.sym} 400 3950 0 0 {name=l2005 lab=BOFF}
+C {lab_pin.sym} 440 3980 0 1 {name=l2006 lab=VSS}
+C {lab_pin.sym} 440 3950 0 1 {name=l2007 lab=VSS}
+T {holds the diodes' base low while BOFF is high} 450 3990 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 3950 0 0 {name=MPDNM model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 760 3920 0 1 {name=l2008 lab=NM}
+C {lab_pin.sym} 720 3950 0 0 {name=l2009 lab=BOFF}
+C {lab_pin.sym} 760 3980 0 1 {name=l2010 lab=VSS}
+C {lab_pin.sym} 760 3950 0 1 {name=l2011 lab=VSS}
+T {holds the master line low while BOFF is high} 770 3990 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 3950 0 0 {name=MPDNG model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 1080 3920 0 1 {name=l2012 lab=NG}
+C {lab_pin.sym} 1040 3950 0 0 {name=l2013 lab=BOFF}
+C {lab_pin.sym} 1080 3980 0 1 {name=l2014 lab=VSS}
+C {lab_pin.sym} 1080 3950 0 1 {name=l2015 lab=VSS}
+T {parks the mirror gates low, so EN rising finds the mirror on} 1090 3990 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 3950 0 0 {name=MKG model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 1400 3980 0 1 {name=l2100 lab=NK}
+C {lab_pin.sym} 1360 3950 0 0 {name=l2101 lab=FCB}
+C {lab_pin.sym} 1400 3920 0 1 {name=l2102 lab=NG}
+C {lab_pin.sym} 1400 3950 0 1 {name=l2103 lab=VBIAS}
+T {pulls the gate line down through RKG during the fast-charge pulse; coupling from VBIAS would otherwise leave the loop starting for 50 ns} 1410 3990 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1700 3950 0 0 {name=RKG model=rppd spiceprefix=X w=0.5u l=9.6u b=0 m=1 body=VSS}
+C {lab_pin.sym} 1700 3920 0 1 {name=l2104 lab=NK}
+C {lab_pin.sym} 1700 3980 0 1 {name=l2105 lab=VSS}
+T {about 5k, a few times the loop current while the pulse lasts} 1730 3990 0 0 0.15 0.15 {}

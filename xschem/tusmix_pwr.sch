@@ -20,6 +20,7 @@ C {iopin.sym} -400 480 0 0 {name=p13 lab=VBBL}
 C {iopin.sym} -400 520 0 0 {name=p14 lab=VCAS}
 C {iopin.sym} -400 560 0 0 {name=p15 lab=VBEF}
 C {iopin.sym} -400 600 0 0 {name=p16 lab=VBDET}
+C {iopin.sym} -400 640 0 0 {name=p17 lab=bias_off}
 T {EN input} 0 -60 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 40 0 0 {name=MEN l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 10 0 1 {name=l1 sig_type=std_logic lab=en_n}
