@@ -48,7 +48,7 @@ cload if 0 150f
 .include benches/active_start.inc
 
 .control
-save v(x1.ifn) v(x1.pdi) v(x1.pdr) v(x1.vbbl) v(x1.vbdet) v(x1.vbrf) v(x1.xbias.d0) v(x1.xbias.d1) v(x1.xbias.d2) v(x1.xbias.d3) v(x1.xbias.d4) v(x1.xbias.eaa) v(x1.xbias.eab) v(x1.xbias.eac) v(x1.xbias.ead) v(x1.xbias.eb) v(x1.xbias.ec) v(x1.xbias.ed0) v(x1.xbias.ed1) v(x1.xbias.ed2) v(x1.xbias.ed3) v(x1.xbias.ed4a) v(x1.xbias.ed4b) v(x1.xbias.edt) v(x1.xbias.ef) v(x1.xbias.em0) v(x1.xbias.em1) v(x1.xbias.nc) v(x1.xbias.nf) v(x1.xbias.nm) v(x1.xcore.c1) v(x1.xcore.cb) v(x1.xcore.e1a) v(x1.xcore.e1b) v(x1.xcore.e1c) v(x1.xcore.e1d) v(x1.xcore.eba) v(x1.xcore.ebb) v(x1.xcore.ebc) v(x1.xifbuf.cf) v(x1.xifbuf.ck) v(x1.xifbuf.ef) v(x1.xifbuf.es) v(x1.xifbuf.esr) v(x1.xifbuf.sb) v(x1.xpdi.ac) v(x1.xpdi.ae) v(x1.xpdi.ao) v(x1.xpdi.bc) v(x1.xpdi.be) v(x1.xpdi.bo) v(x1.xpdi.fc) v(x1.xpdi.fe) v(x1.xpdi.rc) v(x1.xpdr.ac) v(x1.xpdr.ae) v(x1.xpdr.ao) v(x1.xpdr.bc) v(x1.xpdr.be) v(x1.xpdr.bo) v(x1.xpdr.fc) v(x1.xpdr.fe) v(x1.xpdr.rc)
+save v(x1.xbias.ng) v(x1.xbias.nt) v(x1.xbias.er) v(x1.xbias.edxa) v(x1.xbias.edxb) v(x1.ifn) v(x1.pdi) v(x1.pdr) v(x1.vbbl) v(x1.vbdet) v(x1.vbrf) v(x1.xbias.d0) v(x1.xbias.d1) v(x1.xbias.d2) v(x1.xbias.d3) v(x1.xbias.d4) v(x1.xbias.eaa) v(x1.xbias.eab) v(x1.xbias.eac) v(x1.xbias.ead) v(x1.xbias.eb) v(x1.xbias.ec) v(x1.xbias.ed0) v(x1.xbias.ed1) v(x1.xbias.ed2) v(x1.xbias.ed3) v(x1.xbias.ed4a) v(x1.xbias.ed4b) v(x1.xbias.edt) v(x1.xbias.ef) v(x1.xbias.em0) v(x1.xbias.em1) v(x1.xbias.nc) v(x1.xbias.nf) v(x1.xbias.nm) v(x1.xcore.c1) v(x1.xcore.cb) v(x1.xcore.e1a) v(x1.xcore.e1b) v(x1.xcore.e1c) v(x1.xcore.e1d) v(x1.xcore.eba) v(x1.xcore.ebb) v(x1.xcore.ebc) v(x1.xifbuf.cf) v(x1.xifbuf.ck) v(x1.xifbuf.ef) v(x1.xifbuf.es) v(x1.xifbuf.esr) v(x1.xifbuf.sb) v(x1.xpdi.ac) v(x1.xpdi.ae) v(x1.xpdi.ao) v(x1.xpdi.bc) v(x1.xpdi.be) v(x1.xpdi.bo) v(x1.xpdi.fc) v(x1.xpdi.fe) v(x1.xpdi.rc) v(x1.xpdr.ac) v(x1.xpdr.ae) v(x1.xpdr.ao) v(x1.xpdr.bc) v(x1.xpdr.be) v(x1.xpdr.bo) v(x1.xpdr.fc) v(x1.xpdr.fe) v(x1.xpdr.rc)
 foreach phase 1 2
   alterparam phase = $phase
   reset
@@ -139,6 +139,26 @@ foreach phase 1 2
   echo "hbt x1.xbias.xqf $&vce"
   let vce = vecmax(v(x1.vbdet)-v(x1.xbias.edt))
   echo "hbt x1.xbias.xqdt $&vce"
+  let vce = vecmax(v(x1.xbias.nt))
+  echo "hbt x1.xbias.xqt1a $&vce"
+  let vce = vecmax(v(x1.xbias.nt))
+  echo "hbt x1.xbias.xqt1b $&vce"
+  let vce = vecmax(v(x1.xbias.nt))
+  echo "hbt x1.xbias.xqt1c $&vce"
+  let vce = vecmax(v(x1.xbias.nt))
+  echo "hbt x1.xbias.xqt1d $&vce"
+  let vce = vecmax(v(x1.xbias.ng)-v(x1.xbias.er))
+  echo "hbt x1.xbias.xqt2a $&vce"
+  let vce = vecmax(v(x1.xbias.ng)-v(x1.xbias.er))
+  echo "hbt x1.xbias.xqt2b $&vce"
+  let vce = vecmax(v(x1.xbias.ng)-v(x1.xbias.er))
+  echo "hbt x1.xbias.xqt2c $&vce"
+  let vce = vecmax(v(x1.xbias.ng)-v(x1.xbias.er))
+  echo "hbt x1.xbias.xqt2d $&vce"
+  let vce = vecmax(v(x1.vbbl)-v(x1.xbias.edxa))
+  echo "hbt x1.xbias.xqdxa $&vce"
+  let vce = vecmax(v(x1.vbbl)-v(x1.xbias.edxb))
+  echo "hbt x1.xbias.xqdxb $&vce"
   let vce = vecmax(v(x1.xpdi.ac)-v(x1.xpdi.ae))
   echo "hbt x1.xpdi.xq1 $&vce"
   let vce = vecmax(v(x1.xpdi.ao)-v(x1.xpdi.ac))

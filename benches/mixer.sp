@@ -38,7 +38,7 @@ cload if 0 150f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(if) v(vdd) v(vddl) i(vdd) i(vddl) @q.x1.xcore.xq1a.qnpn13g2[ic] @q.x1.xcore.xq1b.qnpn13g2[ic] @q.x1.xcore.xq1c.qnpn13g2[ic] @q.x1.xcore.xq1d.qnpn13g2[ic] @q.x1.xbias.xqaa.qnpn13g2[ic] @q.x1.xbias.xqab.qnpn13g2[ic] @q.x1.xbias.xqac.qnpn13g2[ic] @q.x1.xbias.xqad.qnpn13g2[ic] @q.x1.xcore.xq2.qnpn13g2[ic] @q.x1.xcore.xqba.qnpn13g2[ic] @q.x1.xcore.xqbb.qnpn13g2[ic] @q.x1.xcore.xqbc.qnpn13g2[ic] @q.x1.xifbuf.xqk.qnpn13g2[ic] @q.x1.xifbuf.xqsr.qnpn13g2[ic] v(x1.ifn)
+save v(if) v(vdd) v(vddl) i(vdd) i(vddl) @q.x1.xcore.xq1a.qnpn13g2[ic] @q.x1.xcore.xq1b.qnpn13g2[ic] @q.x1.xcore.xq1c.qnpn13g2[ic] @q.x1.xcore.xq1d.qnpn13g2[ic] @q.x1.xbias.xqaa.qnpn13g2[ic] @q.x1.xbias.xqab.qnpn13g2[ic] @q.x1.xbias.xqac.qnpn13g2[ic] @q.x1.xbias.xqad.qnpn13g2[ic] @q.x1.xcore.xq2.qnpn13g2[ic] @q.x1.xcore.xqba.qnpn13g2[ic] @q.x1.xcore.xqbb.qnpn13g2[ic] @q.x1.xcore.xqbc.qnpn13g2[ic] @q.x1.xifbuf.xqk.qnpn13g2[ic] @q.x1.xifbuf.xqsr.qnpn13g2[ic] v(x1.ifn) v(x1.xbias.ng) v(x1.xbias.nt) v(x1.xbias.nm) v(x1.vbrf)
 tran $&tmax 10n 0 $&tmax
 let iq1 = @q.x1.xcore.xq1a.qnpn13g2[ic] + @q.x1.xcore.xq1b.qnpn13g2[ic] + @q.x1.xcore.xq1c.qnpn13g2[ic] + @q.x1.xcore.xq1d.qnpn13g2[ic]
 let iqa = @q.x1.xbias.xqaa.qnpn13g2[ic] + @q.x1.xbias.xqab.qnpn13g2[ic] + @q.x1.xbias.xqac.qnpn13g2[ic] + @q.x1.xbias.xqad.qnpn13g2[ic]
@@ -46,5 +46,17 @@ let iload = @q.x1.xcore.xq2.qnpn13g2[ic] + @q.x1.xcore.xqba.qnpn13g2[ic] + @q.x1
 let ifollow = @q.x1.xifbuf.xqk.qnpn13g2[ic] + @q.x1.xifbuf.xqsr.qnpn13g2[ic]
 let vifn = v(x1.ifn)
 wrdata mixer.txt v(if) v(vdd) v(vddl) i(vdd) i(vddl) iq1 iqa iload ifollow vifn
+
+* reference mirror: each output drain must sit below the gate line, and QT2 out of saturation
+meas tran ng avg v(x1.xbias.ng) from=8n to=10n
+meas tran nt avg v(x1.xbias.nt) from=8n to=10n
+meas tran nm avg v(x1.xbias.nm) from=8n to=10n
+meas tran brf avg v(x1.vbrf) from=8n to=10n
+let mirror_margin_v = ng - brf
+if ng - nm < mirror_margin_v
+  let mirror_margin_v = ng - nm
+end
+let qt2_vcb_v = ng - nt
+print mirror_margin_v qt2_vcb_v
 .endc
 .end

@@ -36,7 +36,7 @@ cload if 0 150f
 * Gear keeps the supply currents free of the trapezoidal rule's ringing on the decoupling.
 .options method=gear
 save v(en) v(vdd) v(vddl) v(x1.vload) i(vdd) i(vddl) v(x1.vbrf) v(x1.vbbl) v(x1.vcas) v(x1.vbef)
-+ v(x1.rfb) v(x1.vbdet) v(x1.xbias.nc) v(x1.xbias.nf) v(x1.xbias.nm) v(x1.xcore.b2) v(x1.xcore.bb)
++ v(x1.rfb) v(x1.vbdet) v(x1.xbias.nc) v(x1.xbias.nf) v(x1.xbias.nm) v(x1.xbias.nt) v(x1.xcore.b2) v(x1.xcore.bb)
 + v(x1.xifbuf.bf) v(x1.xifbuf.sb) v(x1.xifbuf.vk) v(x1.xpdi.ab) v(x1.xpdi.bb) v(x1.xpdi.bo) v(x1.xpdi.rb) v(x1.xpdi.vc)
 + v(x1.xpdr.ab) v(x1.xpdr.bb) v(x1.xpdr.bo) v(x1.xpdr.rb) v(x1.xpdr.vc)
 + v(c4) v(c3) v(c2) v(c1) v(c0) v(cal)
@@ -68,7 +68,7 @@ let idd_ua = idd_vdd_ua + idd_vddl_ua
 
 * highest base of every HBT from 50 ns after EN falls
 let vb_max_v = -1
-foreach base x1.rfb x1.vbbl x1.vbdet x1.vbrf x1.xbias.nc x1.xbias.nf x1.xbias.nm x1.xcore.b2 x1.xcore.bb x1.xifbuf.bf x1.xifbuf.sb x1.xifbuf.vk x1.xpdi.ab x1.xpdi.bb x1.xpdi.bo x1.xpdi.rb x1.xpdi.vc x1.xpdr.ab x1.xpdr.bb x1.xpdr.bo x1.xpdr.rb x1.xpdr.vc
+foreach base x1.rfb x1.vbbl x1.vbdet x1.vbrf x1.xbias.nc x1.xbias.nf x1.xbias.nm x1.xbias.nt x1.xcore.b2 x1.xcore.bb x1.xifbuf.bf x1.xifbuf.sb x1.xifbuf.vk x1.xpdi.ab x1.xpdi.bb x1.xpdi.bo x1.xpdi.rb x1.xpdi.vc x1.xpdr.ab x1.xpdr.bb x1.xpdr.bo x1.xpdr.rb x1.xpdr.vc
   meas tran vb max v($base) from=70n to=320n
   if vb > vb_max_v
     let vb_max_v = vb

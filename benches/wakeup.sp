@@ -33,9 +33,9 @@ cload if 0 150f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(x1.ifn) @q.x1.xcore.xq2.qnpn13g2[ic] @q.x1.xcore.xqba.qnpn13g2[ic] @q.x1.xcore.xqbb.qnpn13g2[ic] @q.x1.xcore.xqbc.qnpn13g2[ic]
+save v(x1.ifn) v(x1.xbias.er) v(x1.vload) v(vdd) @q.x1.xcore.xq2.qnpn13g2[ic] @q.x1.xcore.xqba.qnpn13g2[ic] @q.x1.xcore.xqbb.qnpn13g2[ic] @q.x1.xcore.xqbc.qnpn13g2[ic]
 tran 4p 100n 0 4p
 let icore = @q.x1.xcore.xq2.qnpn13g2[ic] + @q.x1.xcore.xqba.qnpn13g2[ic] + @q.x1.xcore.xqbb.qnpn13g2[ic] + @q.x1.xcore.xqbc.qnpn13g2[ic]
-wrdata wakeup.txt v(x1.ifn) icore
+wrdata wakeup.txt v(x1.ifn) icore v(x1.xbias.er) v(x1.vload) v(vdd)
 .endc
 .end

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from tusmix.measure import MeasureError
-from tusmix.post_wakeup import EN_RISE_S, wake_time
+from tusmix.post_wakeup import EN_RISE_S, reference_lead, wake_time
 
 LO_HZ = 21.6e9
 
@@ -38,3 +38,36 @@ def test_run_too_short_fails():
     time, current, voltage = waveforms(10e-9, 60e-9, end=150e-9)
     with pytest.raises(MeasureError):
         wake_time(time, current, voltage)
+
+
+def header_and_loop(loop_tau, header_ns, end=100e-9):
+    time = np.arange(0, end, 10e-12)
+    after = np.clip(time - EN_RISE_S, 0, None)
+    loop = (time > EN_RISE_S) * 0.05 * (1 - np.exp(-after / loop_tau))
+    supply = np.full_like(time, 2.5)
+    load = np.where(time > EN_RISE_S + header_ns * 1e-9, 2.5, 0.0)
+    return time, loop, load, supply
+
+
+def test_reference_lead_is_header_less_loop():
+    # 2% band after 5 ns * ln(50); header at 30 ns after EN
+    time, loop, load, supply = header_and_loop(5e-9, 30)
+    assert reference_lead(time, loop, load, supply) == pytest.approx(30e-9 - 5e-9 * math.log(50), abs=0.1e-9)
+
+
+def test_late_loop_gives_a_negative_lead():
+    time, loop, load, supply = header_and_loop(12e-9, 20, end=300e-9)
+    assert reference_lead(time, loop, load, supply) == pytest.approx(20e-9 - 12e-9 * math.log(50), abs=0.1e-9)
+    assert reference_lead(time, loop, load, supply) < 0
+
+
+def test_header_that_never_closes_fails():
+    time, loop, load, supply = header_and_loop(5e-9, 30)
+    with pytest.raises(MeasureError):
+        reference_lead(time, loop, np.zeros_like(load), supply)
+
+
+def test_dead_loop_fails():
+    time, loop, load, supply = header_and_loop(5e-9, 30)
+    with pytest.raises(MeasureError):
+        reference_lead(time, np.zeros_like(loop), load, supply)

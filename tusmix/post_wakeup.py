@@ -6,6 +6,8 @@ is far larger than either band.
 
 import sys
 
+import numpy as np
+
 from tusmix.measure import IF_HZ, MeasureError, moving_period_average, period_average, settling_time
 from tusmix.waveform import WaveformError, read_table, run_dir
 
@@ -36,13 +38,31 @@ def wake_time(time, current, voltage, en_rise=EN_RISE_S):
     return max(current_time, voltage_time), final_current, final_voltage
 
 
+def reference_lead(time, reference, load, supply, en_rise=EN_RISE_S):
+    """Seconds by which the reference loop settles before the load header closes.
+
+    The loop is settled once its emitter resistor's voltage stays within 2%
+    of its final value, and the header is closed once VLOAD passes 90% of VDD.
+    """
+    final = reference[-1]
+    if final <= 0:
+        raise MeasureError("the reference loop carries no current at the end of the run")
+    settled = en_rise + settling_time(time, reference, final, CURRENT_BAND * final, en_rise)
+    closed = (time > en_rise) & (load > 0.9 * supply)
+    if not closed.any():
+        raise MeasureError("the load header never closed")
+    return time[np.argmax(closed)] - settled
+
+
 def main():
     try:
-        table = read_table(run_dir() / "wakeup.txt", ["time", "v(x1.ifn)", "icore"])
+        table = read_table(run_dir() / "wakeup.txt", ["time", "v(x1.ifn)", "icore", "v(x1.xbias.er)", "v(x1.vload)", "v(vdd)"])
         wake, current, voltage = wake_time(table["time"], table["icore"], table["v(x1.ifn)"])
+        lead = reference_lead(table["time"], table["v(x1.xbias.er)"], table["v(x1.vload)"], table["v(vdd)"])
     except (WaveformError, MeasureError) as error:
         print(f"post_wakeup: {error}", file=sys.stderr)
         return 1
+    print(f"reference_lead_ns = {lead * 1e9:.2f}")
     print(f"t_wake_ns = {wake * 1e9:.2f}")
     print(f"icore_settled_ma = {current * 1e3:.4f}")
     print(f"vif_settled_v = {voltage:.4f}")
