@@ -5,54 +5,55 @@ set out build/layout
 file mkdir $out
 set kit $::env(PDK_ROOT)/ihp-sg13g2
 
-# Feed resistor lengths in um, and the number of straight pieces each is drawn in
-set ra_length 430
-set rb_length 320
-set rm_length 1480
-set ra_pieces 4
-set rb_pieces 5
-set rm_pieces 10
+# Resistor lengths in um, and the number of straight pieces each is drawn in
+set rb_length 268
+set rsu_length 73.5
+set rnm_length 36.8
+set rb_pieces 6
+set rsu_pieces 4
+set rnm_pieces 2
 
 proc piece {length count} {
     return [format %.2f [expr {double($length) / $count}]]
 }
-set ra_piece [piece $ra_length $ra_pieces]
 set rb_piece [piece $rb_length $rb_pieces]
-set rm_piece [piece $rm_length $rm_pieces]
+set rsu_piece [piece $rsu_length $rsu_pieces]
+set rnm_piece [piece $rnm_length $rnm_pieces]
 
 # Device cells
 # Nx=1 HBTs come from the kit's GDS, everything else from the kit's KLayout
 # PCells, read back with 'gds readonly true' so that their layers stay.
-# Cells named with _h are turned by 90 degrees, with their lower left corner
-# of the body at the origin, so that they lie along x.
 set devices [list \
-    npn13G2_nx2 npn13G2 "Nx=2" 0 \
-    rsil_40 rsil "w=0.5u l=40u" 0 \
-    rsil_ra_h rsil "w=1u l=${ra_piece}u" 1 \
-    rsil_rb_h rsil "w=1u l=${rb_piece}u" 1 \
-    rsil_rm_h rsil "w=1u l=${rm_piece}u" 1 \
-    rppd_unit rppd "w=0.5u l=19.44u" 0 \
-    rppd_reb rppd "w=2u l=1.3u" 0 \
-    rppd_rcf rppd "w=0.5u l=8.6u" 0 \
-    rppd_rec rppd "w=0.5u l=1.57u" 0 \
-    rppd_rci rppd "w=1u l=1.8u" 0 \
-    rppd_rff rppd "w=0.5u l=20.3u" 0 \
-    rppd_ref rppd "w=0.5u l=11.6u" 0 \
-    rppd_rfi rppd "w=0.5u l=4u" 0 \
-    rppd_rdf rppd "w=0.5u l=28.3u" 0 \
-    rppd_redt rppd "w=0.5u l=3.66u" 0 \
-    pmos_2_h pmos "w=2u l=0.13u ng=1" 1 \
-    pmos_4_h pmos "w=4u l=0.13u ng=1" 1 \
-    pmos_8_h pmos "w=8u l=0.13u ng=1" 1 \
-    pmos_16_h pmos "w=16u l=0.13u ng=1" 1 \
-    pmos_32_h pmos "w=32u l=0.13u ng=1" 1 \
-    pmos_0p3 pmos "w=0.3u l=0.13u ng=1" 0 \
-    nmos_0p15 nmos "w=0.15u l=0.13u ng=1" 0 \
-    pmoshv_2 pmosHV "w=2u l=0.45u ng=1" 0 \
-    ntap_1 ntap1 "w=1u l=1u" 0 \
-    cmim_20 cmim "w=20u l=20u" 0 \
-    cmim_10 cmim "w=10u l=10u" 0 \
-    cmim_25 cmim "w=25u l=25u" 0]
+    npn13G2_nx2 npn13G2 "Nx=2" \
+    npn13G2_nx8 npn13G2 "Nx=8" \
+    rsil_40 rsil "w=0.5u l=40u" \
+    rsil_rb rsil "w=1u l=${rb_piece}u" \
+    rhigh_rsu rhigh "w=0.5u l=${rsu_piece}u" \
+    rhigh_rnm rhigh "w=0.5u l=${rnm_piece}u" \
+    rppd_unit rppd "w=0.5u l=19.44u" \
+    rppd_rp rppd "w=1u l=4.2u" \
+    rppd_reb rppd "w=2u l=1.3u" \
+    rppd_rcf rppd "w=0.5u l=8.6u" \
+    rppd_rec rppd "w=0.5u l=1.57u" \
+    rppd_rci rppd "w=1u l=1.8u" \
+    rppd_rff rppd "w=0.5u l=20.3u" \
+    rppd_ref rppd "w=0.5u l=11.6u" \
+    rppd_rfi rppd "w=0.5u l=4u" \
+    rppd_rdf rppd "w=0.5u l=28.3u" \
+    rppd_redt rppd "w=0.5u l=3.66u" \
+    pmos_switch0 pmos "w=2u l=0.13u ng=1" \
+    pmos_switch1 pmos "w=4u l=0.13u ng=1" \
+    pmos_switch2 pmos "w=8u l=0.13u ng=2" \
+    pmos_switch3 pmos "w=16u l=0.13u ng=4" \
+    pmos_switch4 pmos "w=32u l=0.13u ng=8" \
+    pmos_0p3 pmos "w=0.3u l=0.13u ng=1" \
+    nmos_0p15 nmos "w=0.15u l=0.13u ng=1" \
+    pmoshv_2 pmosHV "w=2u l=0.45u ng=1" \
+    pmoshv_20 pmosHV "w=20u l=1u ng=1" \
+    ntap_1 ntap1 "w=1u l=1u" \
+    cmim_20 cmim "w=20u l=20u" \
+    cmim_10 cmim "w=10u l=10u" \
+    cmim_25 cmim "w=25u l=25u"]
 
 set python python3
 if {[info exists ::env(PYTHON_EXE)]} { set python $::env(PYTHON_EXE) }
@@ -64,31 +65,36 @@ import pya
 import sg13g2_pycell_lib
 
 layout = pya.Layout()
+dbu = layout.dbu
 words = sys.argv[2].split("|")
-for name, kind, values, turned in zip(*[iter(words)] * 4):
+for name, kind, values in zip(*[iter(words)] * 3):
     params = dict(item.split("=") for item in values.split())
     if kind == "npn13G2":
         params = {"Nx": int(params["Nx"])}
     made = layout.create_cell(kind, "SG13_dev", params)
     cell = layout.create_cell(name)
-    if turned == "1":
-        length = round(float(params["w" if kind == "pmos" else "l"].rstrip("u")) * 1000)
-        cell.insert(pya.CellInstArray(made.cell_index(), pya.Trans(1, False, length, 0)))
-        cell.flatten(True)
-    else:
-        cell.copy_tree(made)
-    if kind == "pmosHV":
-        # gate contact above the channel, inside the well and the thick oxide
-        dbu = layout.dbu
-        def box(layer, x1, y1, x2, y2):
-            index = layout.layer(layer, 0)
-            cell.shapes(index).insert(pya.Box(round(x1 / dbu), round(y1 / dbu), round(x2 / dbu), round(y2 / dbu)))
+    cell.copy_tree(made)
+
+    def box(layer, x1, y1, x2, y2):
+        index = layout.layer(layer, 0)
+        cell.shapes(index).insert(pya.Box(round(x1 / dbu), round(y1 / dbu), round(x2 / dbu), round(y2 / dbu)))
+
+    # gate contact above the channel, inside the well and the thick oxide
+    if name == "pmoshv_2":
         box(5, 0.34, 2.0, 0.79, 2.9)
         box(5, 0.265, 2.9, 0.865, 3.5)
         box(6, 0.485, 3.12, 0.645, 3.28)
         box(8, 0.265, 2.9, 0.865, 3.5)
         box(44, -0.62, 2.0, 1.75, 4.0)
         box(31, -0.62, 2.0, 1.75, 4.0)
+    # The mirror's finger spans its whole 3 um pitch in the well and the thick
+    # oxide, so that the fingers of a row merge into one region of each.
+    if name == "pmoshv_20":
+        box(5, 0.34, 20.0, 1.34, 21.4)
+        box(6, 0.76, 20.92, 0.92, 21.08)
+        box(8, 0.54, 20.7, 1.14, 21.3)
+        box(44, -0.66, -0.62, 2.34, 22.0)
+        box(31, -0.66, -0.62, 2.34, 22.0)
 layout.cleanup()
 layout.write(sys.argv[1])
 }
@@ -165,11 +171,23 @@ array set track {
 set collectors {D0 D1 D2 D3 D4 NM}
 set emitters {ED0 ED1 ED2 ED3 ED4A ED4B EM0 EM1}
 
+# Bleeder row under the array: QDXA (P) and QDXB (Q) as units of the same
+# kind, symmetric about the middle column, with VBBL on collector track 0
+set bleeder {x x P Q P P Q P x P Q P P Q P x x}
+array set bleeder_track {P {0 0}  Q {0 1}  x {- 8}}
+
 set x0 20.0
 set x1 172.0
 set ydummy 66.0
 set row_pitch 40.0
-set rows [list [expr {$ydummy + 3 * $row_pitch}] [expr {$ydummy + 2 * $row_pitch}] [expr {$ydummy + $row_pitch}]]
+set rows {}
+for {set r 4} {$r >= 1} {incr r -1} {
+    lappend rows [expr {$ydummy + $r * $row_pitch}]
+}
+set ytop [lindex $rows 0]
+set ybottom [lindex $rows 2]
+set ybleed [lindex $rows 3]
+set xvbbl 185.0
 proc column {c} { return [expr {$::x0 + 12.0 + 8.0 * $c}] }
 proc ctrack {yh k} { return [expr {$yh + 2.2 + 0.9 * $k}] }
 proc etrack {yh j} { return [expr {$yh - 2.8 - 0.9 * $j}] }
@@ -188,13 +206,17 @@ proc rail {y} {
     }
 }
 
-foreach yh $rows pattern $units {
+foreach yh $rows pattern [linsert $units end $bleeder] {
     set ry [expr {$yh - 31.1}]
     for {set c -1} {$c <= 17} {incr c} {
         set cx [column $c]
         set letter x
         if {$c >= 0 && $c <= 16} { set letter [lindex $pattern $c] }
-        lassign $track($letter) k j
+        if {$yh == $ybleed} {
+            lassign $bleeder_track($letter) k j
+        } else {
+            lassign $track($letter) k j
+        }
         place npn13G2 $cx $yh
         place rppd_unit [expr {$cx + 0.25}] $ry
 
@@ -218,16 +240,28 @@ foreach yh $rows pattern $units {
     # base bar, tracks and their vias to the spines
     rect metal1 [expr {[lspine 5] - 0.3}] [expr {$yh - 2.1}] $x1 [expr {$yh - 1.7}]
     stack 1 4 [lspine 5] [expr {$yh - 1.9}]
-    for {set k 0} {$k < 6} {incr k} {
-        set yc [ctrack $yh $k]
-        hwire metal3 [lspine $k] [rspine $k] $yc
-        stack 3 4 [lspine $k] $yc
-        stack 3 4 [rspine $k] $yc
-    }
-    for {set j 0} {$j < 8} {incr j} {
-        set ye [etrack $yh $j]
-        hwire metal3 [lspine [expr {6 + $j}]] [expr {$x1 - 0.3}] $ye
-        stack 3 4 [lspine [expr {6 + $j}]] $ye
+    if {$yh == $ybleed} {
+        # VBBL across to its spine, EDXA and EDXB within the row
+        set yc [ctrack $yh 0]
+        hwire metal3 [column 0] $xvbbl $yc
+        stack 3 5 $xvbbl $yc
+        foreach j {0 1} net {EDXA EDXB} {
+            set ye [etrack $yh $j]
+            hwire metal3 [column 0] [column 16] $ye
+            tag $net metal3 [expr {[column 8] + 0.5}] $ye
+        }
+    } else {
+        for {set k 0} {$k < 6} {incr k} {
+            set yc [ctrack $yh $k]
+            hwire metal3 [lspine $k] [rspine $k] $yc
+            stack 3 4 [lspine $k] $yc
+            stack 3 4 [rspine $k] $yc
+        }
+        for {set j 0} {$j < 8} {incr j} {
+            set ye [etrack $yh $j]
+            hwire metal3 [lspine [expr {6 + $j}]] [expr {$x1 - 0.3}] $ye
+            stack 3 4 [lspine [expr {6 + $j}]] $ye
+        }
     }
     set ye [etrack $yh 8]
     hwire metal3 $xvss [expr {$x1 - 0.3}] $ye
@@ -264,8 +298,6 @@ for {set c -1} {$c <= 17} {incr c} {
 rail [expr {$ydummy - 4.1}]
 
 # Spines
-set ytop [lindex $rows 0]
-set ybottom [lindex $rows end]
 for {set j 0} {$j < 8} {incr j} {
     vwire metal4 [lspine [expr {6 + $j}]] [etrack $ytop $j] [etrack $ybottom $j]
     tag [lindex $emitters $j] metal4 [lspine [expr {6 + $j}]] [expr {[etrack $ybottom $j] + 20.0}]
@@ -275,10 +307,12 @@ rect metal1 0.2 [expr {$ydummy - 4.5}] 1.0 [expr {$array_top}]
 
 # DAC switches
 # MA0..MA4 on the left in a well on VBRF, MB0..MB4 on the right in a well on
-# VBBL, one above the other, drains reached from the collector spines on Metal2.
-set left_bank 37.0
-set right_bank 160.0
+# VBBL, each bank in one row with the widest switch next to its spines. The
+# fingers are 4 um (2 um in MA0 and MB0), sources to a bar below, drains to a
+# bar above and from there on Metal2 to the collector spines.
+set bank_y 51.5
 proc switch_y {k} { return [expr {45.0 + 3.0 * $k}] }
+proc drain_y {k} { return [expr {$::bank_y + 6.5 + 0.9 * (4 - $k)}] }
 
 # gate contact, with the poly pad's centre at x y
 proc gate_contact {x y} {
@@ -287,67 +321,86 @@ proc gate_contact {x y} {
     rect metal1 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 }
 
-for {set k 0} {$k < 5} {incr k} {
-    set width [expr {2 << $k}]
-    set y [switch_y $k]
+# switch k with its active area's lower left corner at x, gate contact on
+# the given side; returns the gate pad and the drain via
+proc switch {k x side} {
+    set y $::bank_y
+    set fingers [lindex {1 1 2 4 8} $k]
+    set height [expr {$k == 0 ? 2.0 : 4.0}]
+    set width [expr {0.3 + 0.51 * $fingers}]
+    place pmos_switch$k $x $y
+    for {set s 0} {$s <= $fingers} {incr s} {
+        set xs [expr {$x + 0.07 + 0.51 * $s}]
+        if {$s % 2 == 0} {
+            rect metal1 $xs [expr {$y - 0.8}] [expr {$xs + 0.16}] $y
+        } else {
+            rect metal1 $xs [expr {$y + $height}] [expr {$xs + 0.16}] [expr {$y + $height + 1.3}]
+        }
+    }
+    set top [expr {$y + $height}]
+    rect metal1 [expr {$x + 0.45}] [expr {$top + 0.9}] [expr {max($x + 0.85, $x + $width - 0.48)}] [expr {$top + 1.3}]
+    set xd [expr {$x + 0.65}]
+    stack 1 2 $xd [expr {$top + 1.1}] 0.2
 
-    # MAk: source bottom, drain top, gate at the left end
-    set xa [expr {$left_bank - $width}]
-    place pmos_${width}_h $xa $y
-    rect metal1 $xa [expr {$y - 0.6}] [expr {$left_bank + 1.1}] [expr {$y + 0.23}]
-    rect metal1 $xa [expr {$y + 0.58}] $left_bank [expr {$y + 1.9}]
-    rect poly [expr {$xa - 0.5}] [expr {$y + 0.34}] $xa [expr {$y + 0.47}]
-    gate_contact [expr {$xa - 0.8}] [expr {$y + 0.4}]
-    stack 1 3 [expr {$xa - 0.8}] [expr {$y + 0.4}]
-    vwire metal3 [expr {$xa - 0.8}] 0.3 [expr {$y + 0.4}]
-    set yd [expr {$y + 1.6}]
-    hwire metal2 [lspine $k] [expr {$left_bank - 1.0}] $yd
+    # gates joined by a poly bar above the channel
+    if {$side eq "right"} {
+        set xg [expr {$x + $width + 0.7}]
+        rect poly [expr {$x + 0.34}] [expr {$top + 0.18}] $xg [expr {$top + 0.48}]
+    } else {
+        set xg [expr {$x - 0.7}]
+        rect poly $xg [expr {$top + 0.18}] [expr {$x + $width - 0.34}] [expr {$top + 0.48}]
+    }
+    set yg [expr {$top + 0.33}]
+    gate_contact $xg $yg
+    stack 1 3 $xg $yg
+    return [list $xg $yg $xd [expr {$top + 1.1}]]
+}
+
+# well with ties under the source bar, from x1 to x2
+proc bank_well {x1 x2} {
+    set y $::bank_y
+    rect metal1 $x1 [expr {$y - 1.6}] $x2 [expr {$y - 0.6}]
+    for {set x [expr {$x1 + 0.5}]} {$x < $x2 - 1.0} {set x [expr {$x + 5.0}]} {
+        place ntap_1 $x [expr {$y - 2.4}]
+    }
+    rect nwell [expr {$x1 - 1.5}] [expr {$y - 3.2}] [expr {$x2 + 1.5}] [expr {$y + 6.0}]
+}
+
+for {set k 0} {$k < 5} {incr k} {
+    # MAk, gate on the right, CODEk down to the bottom edge
+    lassign [switch $k [expr {22.0 + 7.0 * (4 - $k)}] right] xg yg xd ydv
+    set xcode($k) $xg
+    vwire metal3 $xg 0.3 $yg
+    set yd [drain_y $k]
+    vwire metal2 $xd $ydv $yd
+    hwire metal2 [lspine $k] $xd $yd
     stack 2 4 [lspine $k] $yd
-    stack 1 2 [expr {$left_bank - 1.0}] $yd
     vwire metal4 [lspine $k] $yd [ctrack $ytop $k]
 
-    # MBk: source bottom, drain top, gate at the right end
-    set xb [expr {$right_bank + $width}]
-    place pmos_${width}_h $right_bank $y
-    rect metal1 [expr {$right_bank - 1.1}] [expr {$y - 0.6}] $xb [expr {$y + 0.23}]
-    rect metal1 $right_bank [expr {$y + 0.58}] $xb [expr {$y + 1.9}]
-    rect poly $xb [expr {$y + 0.34}] [expr {$xb + 0.5}] [expr {$y + 0.47}]
-    gate_contact [expr {$xb + 0.8}] [expr {$y + 0.4}]
-    stack 1 3 [expr {$xb + 0.8}] [expr {$y + 0.4}]
-    hwire metal2 [expr {$right_bank + 1.0}] [rspine $k] $yd
-    stack 1 2 [expr {$right_bank + 1.0}] $yd
+    # MBk, mirrored, gate on the left
+    set width [expr {0.3 + 0.51 * [lindex {1 1 2 4 8} $k]}]
+    lassign [switch $k [expr {170.0 - 7.0 * (4 - $k) - $width}] left] xg yg xd ydv
+    set xcodeb($k) $xg
+    set ycodeb($k) $yg
+    vwire metal2 $xd $ydv $yd
+    hwire metal2 $xd [rspine $k] $yd
     stack 2 4 [rspine $k] $yd
     vwire metal4 [rspine $k] $yd [ctrack $ytop $k]
     tag [lindex $collectors $k] metal4 [rspine $k] [expr {$yd + 10.0}]
 }
 tag NM metal4 [rspine 5] [ctrack $ybottom 5]
 vwire metal4 [rspine 5] [ctrack $ytop 5] [ctrack $ybottom 5]
-vwire metal4 [lspine 5] [ctrack $ytop 5] [expr {$ybottom - 1.9}]
+vwire metal4 [lspine 5] [ctrack $ytop 5] [expr {$ybleed - 1.9}]
+bank_well 22.07 51.5
+bank_well 138.7 169.93
 
-# source bars, wells and well ties
-set ylow [expr {[switch_y 0] - 0.6}]
-set yhigh [expr {[switch_y 4] + 0.23}]
-rect metal1 [expr {$left_bank + 0.5}] $ylow [expr {$left_bank + 1.1}] $yhigh
-rect metal1 [expr {$right_bank - 1.1}] $ylow [expr {$right_bank - 0.5}] $yhigh
-# ties under the first switch of each bank, within the latch-up distance of every source
-rect metal1 5.0 43.4 [expr {$left_bank + 1.1}] 44.0
-rect metal1 [expr {$right_bank - 1.1}] 43.4 190.0 44.0
-rect metal1 [expr {$left_bank + 0.5}] 42.2 [expr {$left_bank + 1.1}] $ylow
-foreach x {6.0 14.0 22.0 30.0} {
-    place ntap_1 $x 42.6
-}
-foreach x {164.0 172.0 180.0 188.0} {
-    place ntap_1 $x 42.6
-}
-rect nwell 2.0 41.4 [expr {$left_bank + 3.0}] [expr {$yhigh + 1.8}]
-rect nwell [expr {$right_bank - 3.0}] 41.4 [expr {$right_bank + 35.2}] [expr {$yhigh + 1.8}]
-for {set k 0} {$k < 5} {incr k} {
-    set y [expr {[switch_y $k] - 0.3}]
-    place ntap_1 [expr {$left_bank + 1.6}] $y
-    rect metal1 [expr {$left_bank + 0.5}] [expr {$y + 0.2}] [expr {$left_bank + 2.0}] [expr {$y + 0.8}]
-    place ntap_1 [expr {$right_bank - 2.6}] $y
-    rect metal1 [expr {$right_bank - 2.0}] [expr {$y + 0.2}] [expr {$right_bank - 0.5}] [expr {$y + 0.8}]
-}
+# VBRF to the MA sources, VBBL on Metal5 to the MB sources
+set ysource [expr {$bank_y - 0.8}]
+hwire metal2 1.8 22.3 $ysource
+stack 2 4 1.8 $ysource
+stack 1 2 22.3 $ysource
+stack 1 5 139.0 $ysource
+hwire metal5 139.0 $xvbbl $ysource
 
 # Code inverters MIN0..MIN4 and MIP0..MIP4 beside MB, the latter in a well on VDDL
 set xn 200.0
@@ -360,8 +413,8 @@ for {set k 0} {$k < 5} {incr k} {
     place pmos_0p3 $xp $y
 
     # CODEk from the left on Metal4, down to both gates
-    stack 3 4 [expr {$left_bank - (2 << $k) - 0.8}] $ycode
-    hwire metal4 [expr {$left_bank - (2 << $k) - 0.8}] $xgate $ycode
+    stack 3 4 $xcode($k) $ycode
+    hwire metal4 $xcode($k) $xgate $ycode
     stack 1 4 $xgate $ycode
     vwire metal1 $xgate $ycode [expr {$y - 1.2}]
     hwire metal1 $xgate [expr {$xp + 0.4}] [expr {$y - 1.2}]
@@ -374,7 +427,8 @@ for {set k 0} {$k < 5} {incr k} {
     rect metal1 [expr {$xn + 0.64}] [expr {$y + 0.02}] [expr {$xp + 0.23}] [expr {$y + 0.28}]
     rect metal1 [expr {$xn + 1.5}] [expr {$y - 0.6}] [expr {$xn + 2.1}] [expr {$y + 0.28}]
     stack 1 3 [expr {$xn + 1.8}] [expr {$y - 0.3}]
-    hwire metal3 [expr {$right_bank + (2 << $k) + 0.8}] [expr {$xn + 1.8}] [expr {$y + 0.05}]
+    vwire metal3 $xcodeb($k) $ycodeb($k) [expr {$y + 0.05}]
+    hwire metal3 $xcodeb($k) [expr {$xn + 1.8}] [expr {$y + 0.05}]
     tag CODEB$k metal3 [expr {$xn - 4.0}] [expr {$y + 0.05}]
 
     # sources
@@ -398,62 +452,178 @@ hwire metal2 0.6 [expr {$xp + 3.5}] 39.5
 stack 1 2 0.6 39.5
 rect metal1 0.2 39.2 1.0 [expr {$ydummy - 4.1}]
 
-# Feed resistors RA, RB and RM, each in straight pieces joined end to end
-set xr 12.0
-set s 0
-foreach {name count cell length} [list RA $ra_pieces rsil_ra_h $ra_piece RB $rb_pieces rsil_rb_h $rb_piece \
-        RM $rm_pieces rsil_rm_h $rm_piece] {
-    set first [expr {2.0 + 2.0 * $s}]
-    for {set i 0} {$i < $count} {incr i} {
-        set y [expr {2.0 + 2.0 * $s}]
-        place $cell $xr $y
-        if {$i < $count - 1} {
-            if {$i % 2 == 0} {
-                rect metal1 [expr {$xr + $length + 0.07}] [expr {$y + 0.02}] [expr {$xr + $length + 0.33}] [expr {$y + 2.98}]
-            } else {
-                rect metal1 [expr {$xr - 0.33}] [expr {$y + 0.02}] [expr {$xr - 0.07}] [expr {$y + 2.98}]
-            }
-        }
-        incr s
+# PTAT mirror
+# MP1, MP2, MPS and MPM as 20 um fingers of one kind in one row, a dummy at
+# each end (1: MP1, 2: MP2, S: MPS, M: MPM, d: dummy). Sources and the dummies
+# go to the VBIAS track, drains to the track of their net, all on Metal2 across
+# the fingers. MP1's drain goes straight up to the gate bar.
+set mirror {d S S M S S S M S 1 M 2 S S M S S S M S S d}
+array set mirror_track {d 2.0 S 6.0 M 10.0 2 14.0}
+set xm 48.0
+set ym 8.0
+set fingers [llength $mirror]
+set xlast [expr {$xm + 3.0 * ($fingers - 1)}]
+for {set i 0} {$i < $fingers} {incr i} {
+    set letter [lindex $mirror $i]
+    set fx [expr {$xm + 3.0 * $i}]
+    place pmoshv_20 $fx $ym
+    rect metal1 [expr {$fx + 0.07}] [expr {$ym - 1.3}] [expr {$fx + 0.23}] $ym
+    stack 1 2 [expr {$fx + 0.15}] [expr {$ym + 2.0}] 0.2
+    if {$letter eq "1"} {
+        rect metal1 [expr {$fx + 1.45}] [expr {$ym + 20.0}] [expr {$fx + 1.61}] [expr {$ym + 21.3}]
+    } else {
+        stack 1 2 [expr {$fx + 1.53}] [expr {$ym + $mirror_track($letter)}] 0.2
     }
-    rect metal1 [expr {$xr - 2.0}] [expr {$first + 0.2}] [expr {$xr - 0.07}] [expr {$first + 0.8}]
-    stack 1 2 [expr {$xr - 1.7}] [expr {$first + 0.5}]
-    set last($name) $y
+    if {$letter eq "d"} {
+        rect metal1 [expr {$fx + 0.07}] [expr {$ym + 20.0}] [expr {$fx + 0.23}] [expr {$ym + 23.8}]
+        rect metal1 [expr {$fx + 0.07}] [expr {$ym + 20.7}] [expr {$fx + 0.6}] [expr {$ym + 21.3}]
+    }
 }
+rect metal1 [expr {$xm + 3.54}] [expr {$ym + 20.7}] [expr {$xlast - 1.86}] [expr {$ym + 21.3}]
+tag NG metal1 [expr {$xm + 30.0}] [expr {$ym + 21.0}]
 
-# VBIAS to the three feeds, and up the left edge on Metal5
-vwire metal2 [expr {$xr - 1.7}] 0.3 [expr {2.0 + 2.0 * ($ra_pieces + $rb_pieces) + 0.5}]
-pin VBIAS metal2 [expr {$xr - 2.0}] 0 [expr {$xr - 1.4}] 1.0
-hwire metal2 3.0 [expr {$xr - 1.7}] 2.5
-stack 2 5 3.0 2.5
+# well ties along the bottom and the top
+foreach y [list [expr {$ym - 1.9}] [expr {$ym + 23.2}]] {
+    rect metal1 [expr {$xm - 0.4}] $y [expr {$xlast + 1.9}] [expr {$y + 0.6}]
+    for {set x [expr {$xm + 1.0}]} {$x < $xlast} {set x [expr {$x + 6.0}]} {
+        place ntap_1 $x [expr {$y - 0.2}]
+    }
+}
+rect nwell [expr {$xm - 1.5}] [expr {$ym - 3.6}] [expr {$xlast + 3.2}] [expr {$ym + 24.8}]
 
-# VBRF from the end of RA up the left edge on Metal4, and to the MA sources
-set y [expr {$last(RA) + 0.5}]
-rect metal1 1.5 [expr {$y - 0.3}] [expr {$xr - 0.07}] [expr {$y + 0.3}]
-stack 1 4 1.8 $y
-hwire metal2 1.8 [expr {$left_bank + 0.8}] 42.5
-stack 2 4 1.8 42.5
-stack 1 2 [expr {$left_bank + 0.8}] 42.5
-
-# VBBL from the end of RB up the right side on Metal5, and to the MB sources
-set xvbbl 185.0
-set y [expr {$last(RB) + 0.5}]
-rect metal1 [expr {$xr + $rb_piece + 0.07}] [expr {$y - 0.3}] [expr {$xvbbl + 0.3}] [expr {$y + 0.3}]
-stack 1 5 $xvbbl $y
-rect metal1 [expr {$right_bank - 1.1}] $yhigh [expr {$right_bank - 0.5}] 59.6
-stack 1 5 [expr {$right_bank - 0.8}] 59.3
-hwire metal5 [expr {$right_bank - 0.8}] $xvbbl 59.3
-
-# NM from the end of RM to the left NM spine
-set y [expr {$last(RM) + 0.5}]
-rect metal1 9.2 [expr {$y - 0.3}] [expr {$xr - 0.07}] [expr {$y + 0.3}]
-stack 1 5 9.5 $y
-vwire metal5 9.5 $y 48.0
+# tracks: VBIAS from below, VBRF and NM out to the left on Metal4, NT and NG to the right
+set xvbias [expr {$xm + 0.15}]
+hwire metal2 $xvbias [expr {$xlast + 1.53}] [expr {$ym + 2.0}]
+vwire metal2 $xvbias 2.5 [expr {$ym + 2.0}]
+set xnt 117.0
+set xng 116.0
+foreach {net y x} [list VBRF 6.0 45.4 NM 10.0 46.4] {
+    hwire metal2 $x [expr {$xlast - 1.47}] [expr {$ym + $y}]
+    stack 2 4 $x [expr {$ym + $y}]
+}
+hwire metal4 1.8 45.4 [expr {$ym + 6.0}]
+hwire metal4 9.5 46.4 [expr {$ym + 10.0}]
+stack 4 5 9.5 [expr {$ym + 10.0}]
+vwire metal5 9.5 [expr {$ym + 10.0}] 48.0
 hwire metal5 9.5 [lspine 5] 48.0
 stack 4 5 [lspine 5] 48.0
-vwire metal4 [lspine 5] 48.0 [expr {$ybottom - 1.9}]
+vwire metal4 [lspine 5] 48.0 [expr {$ybleed - 1.9}]
+hwire metal2 [expr {$xm + 34.53}] $xnt [expr {$ym + 14.0}]
+stack 2 4 $xnt [expr {$ym + 14.0}]
+stack 1 2 [expr {$xlast - 2.16}] [expr {$ym + 21.0}] 0.2
+hwire metal2 [expr {$xlast - 2.16}] $xng [expr {$ym + 21.0}]
+stack 2 4 $xng [expr {$ym + 21.0}]
 
-# CM, CA and CB over the feed resistors, bottom plates to VSS
+# PTAT pair
+# QT1A..QT1D (Nx=1) and QT2A..QT2D (Nx=8) in two rows, the lower one the
+# upper one mirrored, so both devices have their centroid in the middle.
+# Every emitter drops on Metal2 to the track below its row, ER for QT2 and
+# VSS for QT1 and the dummies. RP sits at the right end between the ER and
+# VSS spines.
+set xq 118.5
+set rows_qt [list 27.0 {d 1 2 1 2 d} 15.0 {d 2 1 2 1 d}]
+set xer 192.4
+set xqvss 195.0
+foreach {oy kinds} $rows_qt {
+    set x $xq
+    set first_emitter {}
+    foreach kind $kinds {
+        set o [expr {$x + 3.35}]
+        if {$kind eq "2"} {
+            place npn13G2_nx8 $o $oy
+            set xe [expr {$o + 6.475}]
+            set x [expr {$x + 19.65 + 1.3}]
+        } else {
+            place npn13G2 $o $oy
+            set xe $o
+            set x [expr {$x + 6.7 + 1.3}]
+        }
+        set ye [expr {$oy - ($kind eq "2" ? 3.0 : 3.9)}]
+        rect metal2 [expr {$xe - 0.3}] [expr {$ye - 0.3}] [expr {$xe + 0.3}] [expr {$oy - 0.5}]
+        stack 2 3 $xe $ye
+        if {$kind eq "d"} {
+            rect metal1 [expr {$o - 0.35}] [expr {$oy - 1.26}] [expr {$o + 0.35}] [expr {$oy + 1.25}]
+            if {$first_emitter eq ""} { set first_emitter $xe }
+        } else {
+            rect metal1 [expr {$o - 0.9}] [expr {$oy - 2.1}] [expr {$o - 0.45}] [expr {$oy - 1.02}]
+            set yc [expr {$oy + ($kind eq "2" ? 3.1 : 2.2)}]
+            rect metal1 [expr {$xe - 0.25}] [expr {$oy + 1.01}] [expr {$xe + 0.25}] [expr {$yc + 0.3}]
+            stack 1 3 $xe $yc
+            set last($kind) $xe
+            set lastbase $o
+        }
+    }
+
+    # base bar, collector and emitter tracks
+    rect metal1 [expr {$xnt - 0.3}] [expr {$oy - 2.1}] $lastbase [expr {$oy - 1.7}]
+    stack 1 4 $xnt [expr {$oy - 1.9}]
+    hwire metal3 $xnt $last(1) [expr {$oy + 2.2}]
+    stack 3 4 $xnt [expr {$oy + 2.2}]
+    hwire metal3 $xng $last(2) [expr {$oy + 3.1}]
+    stack 3 4 $xng [expr {$oy + 3.1}]
+    hwire metal3 [expr {$xq + 12.0}] $xer [expr {$oy - 3.0}]
+    stack 3 4 $xer [expr {$oy - 3.0}]
+    hwire metal3 $first_emitter $xqvss [expr {$oy - 3.9}]
+    stack 3 4 $xqvss [expr {$oy - 3.9}]
+
+    # VSS rail with substrate ties
+    set yrail [expr {$oy - 5.0}]
+    rect metal1 [expr {$xq - 1.0}] [expr {$yrail - 0.4}] [expr {$xqvss + 0.3}] [expr {$yrail + 0.4}]
+    for {set x [expr {$xq + 1.0}]} {$x < $xqvss - 1.0} {set x [expr {$x + 6.0}]} {
+        place ptap1 $x [expr {$yrail - 0.39}]
+    }
+    stack 1 4 $xqvss $yrail
+}
+vwire metal4 $xnt 13.1 29.2
+vwire metal4 $xng 18.1 30.1
+vwire metal4 $xer 12.0 24.0
+vwire metal4 $xqvss 10.0 39.5
+stack 2 4 $xqvss 39.5
+tag NT metal4 $xnt 20.0
+tag ER metal4 $xer 18.0
+
+place rppd_rp 193.2 16.0
+rect metal1 $xer 20.2 194.18 20.76
+stack 1 4 $xer 20.48
+rect metal1 193.22 15.44 [expr {$xqvss + 0.3}] 15.87
+stack 1 4 $xqvss 15.7
+
+# RSU from VBIAS up and down to NT, RNM from NM down and up to VSS
+proc meander {cell length x y count {first top}} {
+    set flip [expr {$first eq "top" ? 0 : 1}]
+    for {set i 0} {$i < $count} {incr i} {
+        set xi [expr {$x + 2.0 * $i}]
+        place $cell $xi $y
+        if {$i < $count - 1} {
+            if {($i + $flip) % 2 == 0} {
+                rect metal1 [expr {$xi + 0.02}] [expr {$y + $length + 0.15}] [expr {$xi + 2.48}] [expr {$y + $length + 0.41}]
+            } else {
+                rect metal1 [expr {$xi + 0.02}] [expr {$y - 0.41}] [expr {$xi + 2.48}] [expr {$y - 0.15}]
+            }
+        }
+    }
+}
+meander rhigh_rsu $rsu_piece 196.5 11.0 $rsu_pieces
+stack 1 2 196.75 10.72 0.2
+vwire metal2 196.75 2.5 10.72
+stack 1 3 202.75 10.72
+vwire metal3 202.75 10.72 17.2
+hwire metal3 $last(1) 202.75 17.2
+
+meander rhigh_rnm $rnm_piece 40.5 8.0 $rnm_pieces bottom
+set y [expr {8.0 + $rnm_piece + 0.28}]
+stack 1 4 40.75 $y
+vwire metal4 40.75 [expr {$ym + 10.0}] $y
+stack 1 2 42.75 $y 0.2
+vwire metal2 42.75 $y 39.5
+
+# VBIAS from the bottom edge to the mirror and RSU, and up the left edge on Metal5
+pin VBIAS metal2 10.0 0 10.6 1.0
+vwire metal2 10.3 0.3 2.5
+hwire metal2 3.0 196.75 2.5
+stack 2 5 3.0 2.5
+
+# CM, CA and CB over the reference, bottom plates to VSS
 place cmim_10 13.0 27.5
 rect metal6 12.98 37.0 14.62 48.82
 stack 5 6 13.8 48.0
@@ -516,7 +686,7 @@ foreach {c role} {20.0 dummy 30.0 EAA 40.0 EAB 50.0 EAC 60.0 EAD 70.0 dummy} {
 }
 hwire metal1 1.8 60.5 [expr {$yq + 2.7}]
 stack 1 4 1.8 [expr {$yq + 2.7}]
-vwire metal4 1.8 [expr {$last(RA) + 0.5}] [expr {$yq + 2.7}]
+vwire metal4 1.8 [expr {$ym + 6.0}] [expr {$yq + 2.7}]
 pin VBRF metal1 41.7 [expr {$yq + 2.4}] 42.3 [expr {$yq + 6.0}]
 
 # VCAS, VBEF and VBDET references: feed above each diode, emitter resistor
@@ -574,9 +744,9 @@ foreach {x name} {80.0 EC 100.0 EF 115.0 EDT} {
     tag $name metal2 [expr {$x + 0.5}] [expr {$yr - 2.0}]
 }
 
-# VBIAS along the top on Metal5 to the two feeds
+# VBIAS along the top on Metal5 to the two feeds and RB
 vwire metal5 3.0 2.5 [expr {$top_edge - 1.5}]
-hwire metal5 3.0 100.0 [expr {$top_edge - 1.5}]
+hwire metal5 3.0 180.0 [expr {$top_edge - 1.5}]
 foreach x {80.0 100.0} key {C F} {
     stack 1 5 $x $feedtop($key)
     vwire metal5 $x $feedtop($key) [expr {$top_edge - 1.5}]
@@ -613,12 +783,34 @@ foreach x {130.0 160.0} {
     stack 1 5 $x [expr {$yq - 48.5}]
 }
 
+# RB in the top right corner, from VBIAS down and up to VBBL
+set yrb [expr {$yq - 46.0}]
+set rb_top [expr {$yrb + $rb_piece + 0.53}]
+for {set i 0} {$i < $rb_pieces} {incr i} {
+    set x [expr {188.0 + 2.0 * $i}]
+    place rsil_rb $x $yrb
+    if {$i < $rb_pieces - 1} {
+        if {$i % 2 == 0} {
+            rect metal1 [expr {$x + 0.02}] [expr {$yrb - 0.33}] [expr {$x + 2.98}] [expr {$yrb - 0.07}]
+        } else {
+            rect metal1 [expr {$x + 0.02}] [expr {$rb_top - 0.46}] [expr {$x + 2.98}] [expr {$rb_top - 0.2}]
+        }
+    }
+}
+stack 1 3 188.5 $rb_top
+vwire metal5 180.0 $rb_top [expr {$top_edge - 1.5}]
+stack 3 5 180.0 $rb_top
+hwire metal3 180.0 188.5 $rb_top
+set x [expr {188.5 + 2.0 * ($rb_pieces - 1)}]
+rect metal1 [expr {$x - 0.3}] [expr {$rb_top - 0.4}] [expr {$x + 0.3}] [expr {$rb_top + 1.5}]
+hwire metal1 $xvbbl $x [expr {$rb_top + 1.5}]
+stack 1 5 $xvbbl [expr {$rb_top + 1.5}]
+
 # VBBL up to the top edge, CODE inputs and VSS
-vwire metal5 $xvbbl [expr {$last(RB) + 0.5}] [expr {$top_edge - 0.3}]
+vwire metal5 $xvbbl 25.0 [expr {$top_edge - 0.3}]
 pin VBBL metal5 [expr {$xvbbl - 0.3}] [expr {$top_edge - 1.0}] [expr {$xvbbl + 0.3}] $top_edge
 for {set k 0} {$k < 5} {incr k} {
-    set x [expr {$left_bank - (2 << $k) - 0.8}]
-    pin CODE$k metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 1.0
+    pin CODE$k metal3 [expr {$xcode($k) - 0.3}] 0 [expr {$xcode($k) + 0.3}] 1.0
 }
 pin VSS metal1 0.2 100.0 1.0 102.0
 

@@ -1,14 +1,14 @@
 # tusmix_bias layout
 
-tusmix_bias is drawn by one Magic script, layout/tusmix_bias.tcl, in the same way as tusmix_core: explicit rectangles and via stacks around device cells. `make layout` runs it and writes build/layout/tusmix_bias.gds. The block is 210 um wide and 272 um high (57,066 um2). Most of that is the DAC array, which holds every DAC device as unit cells with dummies around them.
+tusmix_bias is drawn by one Magic script, layout/tusmix_bias.tcl, in the same way as tusmix_core: explicit rectangles and via stacks around device cells. `make layout` runs it and writes build/layout/tusmix_bias.gds. The block is 210 um wide and 312 um high (65,458 um2). Most of that is the DAC array, which holds every DAC device and the bleeder devices as unit cells with dummies around them.
 
 ![tusmix_bias layout](tusmix_bias_layout.png)
 
 ## Floorplan
 
-The top edge faces the bottom edge of tusmix_core, where the Q1 row sits. QAA to QAD are placed there between two npn13G2 (Nx=2) dummies at a 10 um pitch, the same pitch as Q1A to Q1D, and their 0.5 by 40 um rsil emitter resistors, drawn like Q1's, run straight down below them. Dummy resistors stand under the dummy HBTs. VBRF, VCAS and VBBL leave through the top edge. The VCAS, VBEF and VBDET references with CC and CF fill the rest of the top band.
+The top edge faces the bottom edge of tusmix_core, where the Q1 row sits. QAA to QAD are placed there between two npn13G2 (Nx=2) dummies at a 10 um pitch, the same pitch as Q1A to Q1D, and their 0.5 by 40 um rsil emitter resistors, drawn like Q1's, run straight down below them. Dummy resistors stand under the dummy HBTs. VBRF, VCAS and VBBL leave through the top edge. The VCAS, VBEF and VBDET references with CC and CF fill the middle of the top band, and RB stands in its right corner.
 
-The DAC array is in the middle. Its switches lie in a row underneath, MA0 to MA4 on the left in an NWell on VBRF and MB0 to MB4 on the right in an NWell on VBBL, with the five code inverters beside MB. QB and REB sit to the right of the array on the VBBL side. The feed resistors RA, RB and RM fill the bottom band, with CA, CB and CM above them on Metal5 and TopMetal1.
+The DAC array is in the middle, with the bleeder row (QDXA and QDXB) as its lowest row. Its switches lie in two short rows underneath, MA0 to MA4 on the left in an NWell on VBRF and MB0 to MB4 on the right in an NWell on VBBL, with the five code inverters beside MB. QB and REB sit to the right of the array on the VBBL side. The delta-VBE reference fills the bottom band: the PMOS mirror in the middle, the QT1 and QT2 pair on its right with RP, RSU at the right edge and RNM on the left under CA. CA, CB and CM lie on Metal5 and TopMetal1 over the bottom band. Room for further small devices on the reference nodes is left of RNM and in a strip below the QT pair.
 
 | Port | Edge | Layer |
 |---|---|---|
@@ -31,36 +31,63 @@ Every DAC device is drawn as unit cells, each an Nx=1 npn13G2 above its own rppd
 | middle | x M A N B 3 2 1 0 1 2 3 B N A M x |
 | bottom | N A M 3 B N A M x 2 3 B N A M 3 B |
 
-Digits 0 to 3 are QD0 to QD3, A and B are QD4A and QD4B, M and N are QM0 and QM1, and x is a dummy. A dummy column stands at each end of every row, a row of dummy resistors lies above the array and a row of dummy HBTs below it, so every unit sees the same neighbours. Dummies have every terminal on VSS.
+Digits 0 to 3 are QD0 to QD3, A and B are QD4A and QD4B, M and N are QM0 and QM1, and x is a dummy.
 
-Each unit's emitter drops on Metal2 to the top of its own resistor and onto its device's emitter track. The collector tracks run above each row and the emitter tracks below it, all on Metal3, and Metal4 spines beside the array join them from row to row. The collector spines come down to the switches on both sides, and the bases are joined by a Metal1 bar in each row. A VSS track lies above the collector tracks of each row. Without it the tracks couple to the resistor bodies of the row above, which the extraction gives as floating nets, and the mixer transient took a third longer (9.8 against 7.4 CPU minutes).
+The bleeder row below holds QDXA (P, eight units) and QDXB (Q, four units), symmetric about the middle column:
+
+| Row | Columns 0 to 16 |
+|---|---|
+| bleeder | x x P Q P P Q P x P Q P P Q P x x |
+
+Its collectors go to VBBL on one Metal3 track that ends on the VBBL spine, its bases are on the NM bar like the other rows, and EDXA and EDXB are two Metal3 tracks within the row. A dummy column stands at each end of every row, a row of dummy resistors lies above the array and a row of dummy HBTs below it, so every unit sees the same neighbours. Dummies have every terminal on VSS.
+
+Each unit's emitter drops on Metal2 to the top of its own resistor and onto its device's emitter track. The collector tracks run above each row and the emitter tracks below it, all on Metal3, and Metal4 spines beside the array join them from row to row. The collector spines come down to the switches on both sides, and the bases are joined by a Metal1 bar in each row.
+
+Each switch is one lv PMOS cell with 4 um fingers (MA2 has 2, MA3 4 and MA4 8), sources to a Metal1 bar below and drains to a bar above. Its gates are joined by a poly bar above the channel with a contact at the end, and its drain goes on Metal2 to its collector spine. The widest switch sits next to the spines, so no drain wire crosses another. Each bank has its NWell ties under the source bar. A VSS track lies above the collector tracks of each row. Without it the tracks couple to the resistor bodies of the row above, which the extraction gives as floating nets, and the mixer transient took a third longer (9.8 against 7.4 CPU minutes).
 
 LVS merges the parallel units back into the schematic's devices. Eight Nx=1 HBTs with shared terminals become one Nx=8 device that keeps the schematic's name (XQD4A), and eight 0.5 um resistors become one of 4 um, so the schematic needs no change and no dummies of its own. In the extracted netlist the HBTs stay merged, while the resistors stay as separate units.
 
+## Reference
+
+MP1, MP2, MPS and MPM are drawn as one row of 22 sg13_hv_pmos fingers (20 um by 1 um), one NWell on VBIAS with ties along the bottom and the top. The order from the left is
+
+d S S M S S S M S 1 M 2 S S M S S S M S S d
+
+where 1 is MP1, 2 is MP2, S is MPS, M is MPM and d is a dummy with every terminal on VBIAS. The gates are joined by a Metal1 bar above the row. The sources and the drains reach horizontal Metal2 tracks over the fingers (VBIAS, VBRF, NM and NT), and MP1's drain goes straight up to the gate bar. LVS merges the fingers of each device and drops the dummies. VBRF and NM leave to the left on Metal4, and NT and NG to the right.
+
+QT1A to QT1D (Nx=1) and QT2A to QT2D (Nx=8) stand in two rows of six cells, with a dummy at each end:
+
+| Row | Cells |
+|---|---|
+| upper | x 1 2 1 2 x |
+| lower | x 2 1 2 1 x |
+
+The lower row is the upper one mirrored, so both devices have their centroid in the middle of the pair. Every emitter drops on Metal2 to a Metal3 track under its row, ER for QT2 and VSS for QT1. The collectors go to NT and NG tracks above each row, and Metal4 spines at the ends join the two rows. RP stands at the right end between the ER and VSS spines.
+
+RSU (4 pieces) and RNM (2 pieces) are 0.5 um rhigh in straight pieces joined end to end on Metal1. RB is 1 um rsil in 6 pieces. LVS merges the pieces in series. Their lengths are `rb_length`, `rsu_length` and `rnm_length` at the top of the script, and the pieces follow from them.
+
+NT, NG, ER and NM are labelled on their wires, so the extracted netlist keeps those names.
+
 ## Other devices
 
-The Nx=1 HBTs come from the kit's sg13g2_pr.gds. The Nx=2 HBTs, all resistors, the MIM capacitors, the MOS devices and the 1 um ntap1 ties come from the kit's KLayout PCells, read in with `gds readonly true`. The switches are PCells turned by 90 degrees, so a 32 um device lies along the row. Their gate contacts are painted in Magic. The two sg13_hv_pmos fast-charge devices get their gate contact in the PCell script, with the thick-oxide marker and the NWell grown over it, because a contact outside the marker would cut its edge.
+The Nx=1 HBTs come from the kit's sg13g2_pr.gds. The Nx=2 and Nx=8 HBTs, all resistors, the MIM capacitors, the MOS devices and the 1 um ntap1 ties come from the kit's KLayout PCells, read in with `gds readonly true`. The switch gate contacts are painted in Magic. The sg13_hv_pmos devices get their gate contact in the PCell script, with the thick-oxide marker and the NWell grown over it, because a contact outside the marker would cut its edge. A mirror finger's marker and well fill its whole 3 um pitch, so the fingers of the row merge into one region of each.
 
-RA, RB and RM are 1 um wide rsil drawn in 4, 5 and 10 straight pieces joined end to end on Metal1, which LVS merges in series. Their lengths are `ra_length`, `rb_length` and `rm_length` at the top of the script, and the pieces follow from them.
-
-Substrate ties are ptap1 cells in the VSS rails of the array, the reference band and beside the inverters. Each switch well has ties along its bottom and beside every source, because the 32 um switches would otherwise break the latch-up distance of 20 um.
+Substrate ties are ptap1 cells in the VSS rails of the array, the reference band, the PTAT pair and beside the inverters.
 
 ## Results
 
-`signoff run signoff/tusmix_bias.toml` passes DRC and LVS (63 devices and 15 ports). The configuration's own row is the DAC step error from benches/bias_dac.sp. The bench holds VBRF at 0.83 V and VBBL at 0.80 V, counts the code from 0 to 31 in 10 ns steps, and compares each step of the VBRF current with the mean step over the whole range. The row asks for under 1 LSB, which makes the DAC monotonic, in five mismatch samples at tt.
+`signoff run signoff/tusmix_bias.toml` passes DRC and LVS (93 devices and 49 nets in netgen's count, 15 ports). The configuration's own row is the DAC step error from benches/bias_dac.sp. The bench holds VBRF at 0.83 V and VBBL at 0.80 V, counts the code from 0 to 31 in 10 ns steps, and compares each step of the VBRF current with the mean step over the whole range. The row asks for under 1 LSB, which makes the DAC monotonic, in five mismatch samples at tt.
 
-| bias_dac, extracted | tt | slow | fast |
-|---|---|---|---|
-| LSB (uA) | 10.15 | 8.84 | 11.61 |
-| step error without mismatch (LSB) | 0.0008 | 0.0019 | 0.0008 |
-| step error, 10 mismatch samples (LSB) | 0.07 to 0.67 | | |
+| bias_dac, extracted | tt | slow | fast | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| LSB (uA) | 15.59 | 11.80 | 21.07 | 16.70 | 14.74 |
+| step error without mismatch (LSB) | 0.032 | 0.038 | 0.026 | 0.027 | 0.037 |
+| step error, 5 mismatch samples (LSB) | 0.11 to 0.25 | | | | |
 
-The schematic gives a step error of 0.041 LSB without mismatch, all of it at the step from code 15 to 16. There the wide emitter resistors of the schematic differ from the sum of the narrow ones, since rppd's resistance does not scale exactly with its width. The drawn units all have the same width, so this error goes away. With mismatch the schematic spreads less (0.16 to 0.44 LSB in 10 samples) than the extraction, and the cause has not been found yet.
+The VBRF current that the bench measures now includes MPS's share, so it changes sign near code 15. Only its steps enter the row.
 
-The extraction gives 2,721 fF of wiring capacitance, most of it on the long metal tracks of the array and on the resistor bodies. With the block as first drawn (two reference instances), the mixer bench at tt without mismatch gave 7.82 dB with both tusmix_core and tusmix_bias extracted, against 7.84 dB with tusmix_core alone extracted in the same bench, but took 7.4 CPU minutes against 2.3. Trial runs of the first nanosecond, with capacitors taken out of the extracted netlist, showed the cause: Magic gives each resistor's body as a net of its own, coupled by about 30 aF to its own emitter net, to its neighbours and to VSS, with no DC path. Without the couplings between the bodies and the emitter nets the piece ran in 19.5 s, as on the schematic, against 42.9 s with them. The macro top now gives every node 1 Tohm to ground (`.option rshunt=1e12`), which puts those nets at a defined level; with it the mixer run at tt with both blocks extracted takes 2.5 CPU minutes and gives 7.860 dB (scratch run on the design of this commit). Every macro bench of signoff/tusmix.toml simulates the extracted block.
+The extraction gives 2,778 fF of wiring capacitance, most of it on the long metal tracks of the array and on the resistor bodies. Magic gives each resistor's body as a net of its own, coupled to its neighbours with no DC path, which slowed the macro transient until the macro top gave every node 1 Tohm to ground (`.option rshunt=1e12`). Every macro bench of signoff/tusmix.toml simulates the extracted block.
 
 ## Open points
 
-The block is four times the area of tusmix_core. The unit cells are 8 um wide because of the HBT, and each carries a 20 um resistor.
-
-A separate, denser resistor array would also shorten the block.
+The block is larger than tusmix_core by far. The unit cells are 8 um wide because of the HBT, and each carries a 20 um resistor. A separate, denser resistor array would shorten the block.
