@@ -8,17 +8,14 @@ set kit $::env(PDK_ROOT)/ihp-sg13g2
 # Resistor lengths in um, and the number of straight pieces each is drawn in
 set rb_length 268
 set rsu_length 73.5
-set rnm_length 36.8
 set rb_pieces 6
 set rsu_pieces 4
-set rnm_pieces 2
 
 proc piece {length count} {
     return [format %.2f [expr {double($length) / $count}]]
 }
 set rb_piece [piece $rb_length $rb_pieces]
 set rsu_piece [piece $rsu_length $rsu_pieces]
-set rnm_piece [piece $rnm_length $rnm_pieces]
 
 # Device cells
 # Nx=1 HBTs come from the kit's GDS, everything else from the kit's KLayout
@@ -29,7 +26,6 @@ set devices [list \
     rsil_40 rsil "w=0.5u l=40u" \
     rsil_rb rsil "w=1u l=${rb_piece}u" \
     rhigh_rsu rhigh "w=0.5u l=${rsu_piece}u" \
-    rhigh_rnm rhigh "w=0.5u l=${rnm_piece}u" \
     rppd_unit rppd "w=0.5u l=19.44u" \
     rppd_rp rppd "w=1u l=4.2u" \
     rppd_reb rppd "w=2u l=1.3u" \
@@ -41,6 +37,7 @@ set devices [list \
     rppd_rfi rppd "w=0.5u l=4u" \
     rppd_rdf rppd "w=0.5u l=28.3u" \
     rppd_redt rppd "w=0.5u l=3.66u" \
+    rppd_rkg rppd "w=0.5u l=9.6u" \
     pmos_switch0 pmos "w=2u l=0.13u ng=1" \
     pmos_switch1 pmos "w=4u l=0.13u ng=1" \
     pmos_switch2 pmos "w=8u l=0.13u ng=2" \
@@ -49,7 +46,8 @@ set devices [list \
     pmos_0p3 pmos "w=0.3u l=0.13u ng=1" \
     nmos_0p15 nmos "w=0.15u l=0.13u ng=1" \
     pmoshv_2 pmosHV "w=2u l=0.45u ng=1" \
-    pmoshv_20 pmosHV "w=20u l=1u ng=1" \
+    pmoshv_10 pmosHV "w=10u l=1u ng=1" \
+    nmoshv_2 nmosHV "w=2u l=0.45u ng=1" \
     ntap_1 ntap1 "w=1u l=1u" \
     cmim_20 cmim "w=20u l=20u" \
     cmim_10 cmim "w=10u l=10u" \
@@ -87,14 +85,20 @@ for name, kind, values in zip(*[iter(words)] * 3):
         box(8, 0.265, 2.9, 0.865, 3.5)
         box(44, -0.62, 2.0, 1.75, 4.0)
         box(31, -0.62, 2.0, 1.75, 4.0)
+    if name == "nmoshv_2":
+        box(5, 0.34, 2.0, 0.79, 2.9)
+        box(5, 0.265, 2.9, 0.865, 3.5)
+        box(6, 0.485, 3.12, 0.645, 3.28)
+        box(8, 0.265, 2.9, 0.865, 3.5)
+        box(44, -0.27, 2.0, 1.4, 4.0)
     # The mirror's finger spans its whole 3 um pitch in the well and the thick
     # oxide, so that the fingers of a row merge into one region of each.
-    if name == "pmoshv_20":
-        box(5, 0.34, 20.0, 1.34, 21.4)
-        box(6, 0.76, 20.92, 0.92, 21.08)
-        box(8, 0.54, 20.7, 1.14, 21.3)
-        box(44, -0.66, -0.62, 2.34, 22.0)
-        box(31, -0.66, -0.62, 2.34, 22.0)
+    if name == "pmoshv_10":
+        box(5, 0.34, 10.0, 1.34, 11.4)
+        box(6, 0.76, 10.92, 0.92, 11.08)
+        box(8, 0.54, 10.7, 1.14, 11.3)
+        box(44, -0.66, -0.62, 2.34, 12.0)
+        box(31, -0.66, -0.62, 2.34, 12.0)
 layout.cleanup()
 layout.write(sys.argv[1])
 }
@@ -453,43 +457,43 @@ stack 1 2 0.6 39.5
 rect metal1 0.2 39.2 1.0 [expr {$ydummy - 4.1}]
 
 # PTAT mirror
-# MP1, MP2, MPS and MPM as 20 um fingers of one kind in one row, a dummy at
+# MP1, MP2, MPS and MPM as 10 um fingers of one kind in one row, a dummy at
 # each end (1: MP1, 2: MP2, S: MPS, M: MPM, d: dummy). Sources and the dummies
 # go to the VBIAS track, drains to the track of their net, all on Metal2 across
 # the fingers. MP1's drain goes straight up to the gate bar.
 set mirror {d S S M S S S M S 1 M 2 S S M S S S M S S d}
-array set mirror_track {d 2.0 S 6.0 M 10.0 2 14.0}
+array set mirror_track {d 2.0 S 4.0 M 8.0 2 6.0}
 set xm 48.0
-set ym 8.0
+set ym 10.0
 set fingers [llength $mirror]
 set xlast [expr {$xm + 3.0 * ($fingers - 1)}]
 for {set i 0} {$i < $fingers} {incr i} {
     set letter [lindex $mirror $i]
     set fx [expr {$xm + 3.0 * $i}]
-    place pmoshv_20 $fx $ym
+    place pmoshv_10 $fx $ym
     rect metal1 [expr {$fx + 0.07}] [expr {$ym - 1.3}] [expr {$fx + 0.23}] $ym
     stack 1 2 [expr {$fx + 0.15}] [expr {$ym + 2.0}] 0.2
     if {$letter eq "1"} {
-        rect metal1 [expr {$fx + 1.45}] [expr {$ym + 20.0}] [expr {$fx + 1.61}] [expr {$ym + 21.3}]
+        rect metal1 [expr {$fx + 1.45}] [expr {$ym + 10.0}] [expr {$fx + 1.61}] [expr {$ym + 11.3}]
     } else {
         stack 1 2 [expr {$fx + 1.53}] [expr {$ym + $mirror_track($letter)}] 0.2
     }
     if {$letter eq "d"} {
-        rect metal1 [expr {$fx + 0.07}] [expr {$ym + 20.0}] [expr {$fx + 0.23}] [expr {$ym + 23.8}]
-        rect metal1 [expr {$fx + 0.07}] [expr {$ym + 20.7}] [expr {$fx + 0.6}] [expr {$ym + 21.3}]
+        rect metal1 [expr {$fx + 0.07}] [expr {$ym + 10.0}] [expr {$fx + 0.23}] [expr {$ym + 13.8}]
+        rect metal1 [expr {$fx + 0.07}] [expr {$ym + 10.7}] [expr {$fx + 0.6}] [expr {$ym + 11.3}]
     }
 }
-rect metal1 [expr {$xm + 3.54}] [expr {$ym + 20.7}] [expr {$xlast - 1.86}] [expr {$ym + 21.3}]
-tag NG metal1 [expr {$xm + 30.0}] [expr {$ym + 21.0}]
+rect metal1 [expr {$xm + 3.54}] [expr {$ym + 10.7}] [expr {$xlast - 1.86}] [expr {$ym + 11.3}]
+tag NG metal1 [expr {$xm + 30.0}] [expr {$ym + 11.0}]
 
 # well ties along the bottom and the top
-foreach y [list [expr {$ym - 1.9}] [expr {$ym + 23.2}]] {
+foreach y [list [expr {$ym - 1.9}] [expr {$ym + 13.2}]] {
     rect metal1 [expr {$xm - 0.4}] $y [expr {$xlast + 1.9}] [expr {$y + 0.6}]
     for {set x [expr {$xm + 1.0}]} {$x < $xlast} {set x [expr {$x + 6.0}]} {
         place ntap_1 $x [expr {$y - 0.2}]
     }
 }
-rect nwell [expr {$xm - 1.5}] [expr {$ym - 3.6}] [expr {$xlast + 3.2}] [expr {$ym + 24.8}]
+rect nwell [expr {$xm - 1.5}] [expr {$ym - 3.6}] [expr {$xlast + 3.2}] [expr {$ym + 14.8}]
 
 # tracks: VBIAS from below, VBRF and NM out to the left on Metal4, NT and NG to the right
 set xvbias [expr {$xm + 0.15}]
@@ -497,22 +501,22 @@ hwire metal2 $xvbias [expr {$xlast + 1.53}] [expr {$ym + 2.0}]
 vwire metal2 $xvbias 2.5 [expr {$ym + 2.0}]
 set xnt 117.0
 set xng 116.0
-foreach {net y x} [list VBRF 6.0 45.4 NM 10.0 46.4] {
+foreach {net y x} [list VBRF 4.0 45.4 NM 8.0 46.4] {
     hwire metal2 $x [expr {$xlast - 1.47}] [expr {$ym + $y}]
     stack 2 4 $x [expr {$ym + $y}]
 }
-hwire metal4 1.8 45.4 [expr {$ym + 6.0}]
-hwire metal4 9.5 46.4 [expr {$ym + 10.0}]
-stack 4 5 9.5 [expr {$ym + 10.0}]
-vwire metal5 9.5 [expr {$ym + 10.0}] 48.0
+hwire metal4 1.8 45.4 [expr {$ym + 4.0}]
+hwire metal4 9.5 46.4 [expr {$ym + 8.0}]
+stack 4 5 9.5 [expr {$ym + 8.0}]
+vwire metal5 9.5 [expr {$ym + 8.0}] 48.0
 hwire metal5 9.5 [lspine 5] 48.0
 stack 4 5 [lspine 5] 48.0
 vwire metal4 [lspine 5] 48.0 [expr {$ybleed - 1.9}]
-hwire metal2 [expr {$xm + 34.53}] $xnt [expr {$ym + 14.0}]
-stack 2 4 $xnt [expr {$ym + 14.0}]
-stack 1 2 [expr {$xlast - 2.16}] [expr {$ym + 21.0}] 0.2
-hwire metal2 [expr {$xlast - 2.16}] $xng [expr {$ym + 21.0}]
-stack 2 4 $xng [expr {$ym + 21.0}]
+hwire metal2 [expr {$xm + 34.53}] $xnt [expr {$ym + 6.0}]
+stack 2 4 $xnt [expr {$ym + 6.0}]
+stack 1 2 [expr {$xlast - 2.16}] [expr {$ym + 11.0}] 0.2
+hwire metal2 [expr {$xlast - 2.16}] $xng [expr {$ym + 11.0}]
+stack 2 4 $xng [expr {$ym + 11.0}]
 
 # PTAT pair
 # QT1A..QT1D (Nx=1) and QT2A..QT2D (Nx=8) in two rows, the lower one the
@@ -574,7 +578,7 @@ foreach {oy kinds} $rows_qt {
     }
     stack 1 4 $xqvss $yrail
 }
-vwire metal4 $xnt 13.1 29.2
+vwire metal4 $xnt 5.5 29.2
 vwire metal4 $xng 18.1 30.1
 vwire metal4 $xer 12.0 24.0
 vwire metal4 $xqvss 10.0 39.5
@@ -588,14 +592,13 @@ stack 1 4 $xer 20.48
 rect metal1 193.22 15.44 [expr {$xqvss + 0.3}] 15.87
 stack 1 4 $xqvss 15.7
 
-# RSU from VBIAS up and down to NT, RNM from NM down and up to VSS
-proc meander {cell length x y count {first top}} {
-    set flip [expr {$first eq "top" ? 0 : 1}]
+# RSU from VBIAS up and down to NT
+proc meander {cell length x y count} {
     for {set i 0} {$i < $count} {incr i} {
         set xi [expr {$x + 2.0 * $i}]
         place $cell $xi $y
         if {$i < $count - 1} {
-            if {($i + $flip) % 2 == 0} {
+            if {$i % 2 == 0} {
                 rect metal1 [expr {$xi + 0.02}] [expr {$y + $length + 0.15}] [expr {$xi + 2.48}] [expr {$y + $length + 0.41}]
             } else {
                 rect metal1 [expr {$xi + 0.02}] [expr {$y - 0.41}] [expr {$xi + 2.48}] [expr {$y - 0.15}]
@@ -610,12 +613,73 @@ stack 1 3 202.75 10.72
 vwire metal3 202.75 10.72 17.2
 hwire metal3 $last(1) 202.75 17.2
 
-meander rhigh_rnm $rnm_piece 40.5 8.0 $rnm_pieces bottom
-set y [expr {8.0 + $rnm_piece + 0.28}]
-stack 1 4 40.75 $y
-vwire metal4 40.75 [expr {$ym + 10.0}] $y
-stack 1 2 42.75 $y 0.2
-vwire metal2 42.75 $y 39.5
+# Power-down pull-downs and start-up kick
+# MPDNM on the NM track left of the mirror, MPDNG and MKG above the mirror's
+# gate line, MPDNT below the QT pair. BOFF runs along the bottom edge on Metal4.
+set yboff 1.2
+proc pulldown {x y} {
+    place nmoshv_2 $x $y
+    return [list [expr {$x + 0.565}] [expr {$y + 3.2}]]
+}
+
+# MPDNM, drain down onto the NM track. BOFF comes up on Metal3 between CODE1
+# and CODE2, because the VBRF and NM tracks block Metal4 here.
+lassign [pulldown 42.0 19.5] xg yg
+rect metal1 [expr {$xg - 1.6}] [expr {$yg - 0.3}] $xg [expr {$yg + 0.3}]
+stack 1 3 41.0 $yg
+vwire metal3 41.0 $yboff $yg
+stack 3 4 41.0 $yboff
+rect metal1 42.9 18.0 43.06 19.5
+stack 1 4 42.98 18.0
+stack 1 2 42.15 21.0 0.2
+vwire metal2 42.15 21.0 39.5 0.4
+place ptap1 40.3 19.5
+rect metal1 40.9 19.5 42.23 19.9
+
+# MPDNG, drain down onto the NG track
+lassign [pulldown 110.0 28.5] xg yg
+rect metal1 $xg [expr {$yg - 0.3}] 112.3 [expr {$yg + 0.3}]
+stack 1 4 112.0 $yg
+vwire metal4 112.0 $yboff $yg
+stack 1 2 110.98 29.0 0.2
+vwire metal2 110.98 [expr {$ym + 11.0}] 29.0
+stack 1 2 110.15 29.0 0.2
+vwire metal2 110.15 29.0 39.5 0.4
+place ptap1 108.3 28.5
+rect metal1 108.9 28.5 110.23 28.9
+
+# MPDNT, source up to the QT rail, drain over to the NT spine
+lassign [pulldown 119.0 4.5] xg yg
+rect metal1 $xg [expr {$yg - 0.3}] 121.6 [expr {$yg + 0.3}]
+stack 1 4 121.3 $yg
+vwire metal4 121.3 $yboff $yg
+rect metal1 118.3 4.5 119.23 4.9
+rect metal1 118.3 4.5 118.7 10.0
+stack 1 2 119.98 5.5 0.2
+hwire metal2 $xnt 119.98 5.5
+stack 2 4 $xnt 5.5
+
+hwire metal4 41.0 121.3 $yboff
+pin BOFF metal4 69.7 0 70.3 1.0
+
+# MKG in a bump of the mirror's well, source down to the gate bar, RKG to
+# VSS on the right
+set xk 98.0
+set yk 27.0
+place pmoshv_2 $xk $yk
+rect nwell [expr {$xk - 0.62}] [expr {$ym + 14.0}] [expr {$xk + 1.75}] [expr {$yk + 0.5}]
+stack 1 2 [expr {$xk + 0.15}] [expr {$yk + 0.5}] 0.2
+vwire metal2 [expr {$xk + 0.15}] [expr {$ym + 11.0}] [expr {$yk + 0.5}]
+stack 1 2 [expr {$xk + 0.15}] [expr {$ym + 11.0}] 0.2
+place rppd_rkg 104.0 [expr {$yk + 0.43}]
+rect metal1 [expr {$xk + 0.9}] $yk 104.48 [expr {$yk + 0.4}]
+tag NK metal1 101.5 [expr {$yk + 0.2}]
+set rkg_top [expr {$yk + 0.43 + 9.73}]
+rect metal1 104.02 $rkg_top 104.48 39.8
+stack 1 2 104.25 39.5 0.2
+set xkg [expr {$xk + 0.565}]
+set ykg [expr {$yk + 3.2}]
+stack 1 4 $xkg $ykg
 
 # VBIAS from the bottom edge to the mirror and RSU, and up the left edge on Metal5
 pin VBIAS metal2 10.0 0 10.6 1.0
@@ -686,7 +750,7 @@ foreach {c role} {20.0 dummy 30.0 EAA 40.0 EAB 50.0 EAC 60.0 EAD 70.0 dummy} {
 }
 hwire metal1 1.8 60.5 [expr {$yq + 2.7}]
 stack 1 4 1.8 [expr {$yq + 2.7}]
-vwire metal4 1.8 [expr {$ym + 6.0}] [expr {$yq + 2.7}]
+vwire metal4 1.8 [expr {$ym + 4.0}] [expr {$yq + 2.7}]
 pin VBRF metal1 41.7 [expr {$yq + 2.4}] 42.3 [expr {$yq + 6.0}]
 
 # VCAS, VBEF and VBDET references: feed above each diode, emitter resistor
@@ -768,6 +832,19 @@ foreach x {76.0 96.0} net {VCAS VBEF} {
 hwire metal3 84.565 104.565 [expr {$yr + 10.2}]
 vwire metal3 104.565 [expr {$yr + 10.2}] [expr {$top_edge - 0.3}]
 pin FCB metal3 104.265 [expr {$top_edge - 1.0}] 104.865 $top_edge
+
+# FCB down the right side to MKG. It goes up to Metal5 only to cross the
+# CODE lines, because the VBBL feed of MB just above them is on Metal5.
+set xfcb 182.0
+set yfcb 35.0
+hwire metal3 104.565 $xfcb [expr {$yr + 10.2}]
+stack 3 4 $xfcb [expr {$yr + 10.2}]
+vwire metal4 $xfcb 47.0 [expr {$yr + 10.2}]
+stack 4 5 $xfcb 47.0
+vwire metal5 $xfcb $yfcb 47.0
+stack 4 5 $xfcb $yfcb
+hwire metal4 $xkg $xfcb $yfcb
+vwire metal4 $xkg $ykg $yfcb
 
 # CC and CF, top plates over to VCAS and VBEF on TopMetal1, bottom plates to VSS
 set ycap [expr {$yr - 12.0}]

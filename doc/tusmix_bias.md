@@ -8,7 +8,7 @@ tusmix_bias is drawn by one Magic script, layout/tusmix_bias.tcl, in the same wa
 
 The top edge faces the bottom edge of tusmix_core, where the Q1 row sits. QAA to QAD are placed there between two npn13G2 (Nx=2) dummies at a 10 um pitch, the same pitch as Q1A to Q1D, and their 0.5 by 40 um rsil emitter resistors, drawn like Q1's, run straight down below them. Dummy resistors stand under the dummy HBTs. VBRF, VCAS and VBBL leave through the top edge. The VCAS, VBEF and VBDET references with CC and CF fill the middle of the top band, and RB stands in its right corner.
 
-The DAC array is in the middle, with the bleeder row (QDXA and QDXB) as its lowest row. Its switches lie in two short rows underneath, MA0 to MA4 on the left in an NWell on VBRF and MB0 to MB4 on the right in an NWell on VBBL, with the five code inverters beside MB. QB and REB sit to the right of the array on the VBBL side. The delta-VBE reference fills the bottom band: the PMOS mirror in the middle, the QT1 and QT2 pair on its right with RP, RSU at the right edge and RNM on the left under CA. CA, CB and CM lie on Metal5 and TopMetal1 over the bottom band. Room for further small devices on the reference nodes is left of RNM and in a strip below the QT pair.
+The DAC array is in the middle, with the bleeder row (QDXA and QDXB) as its lowest row. Its switches lie in two short rows underneath, MA0 to MA4 on the left in an NWell on VBRF and MB0 to MB4 on the right in an NWell on VBBL, with the five code inverters beside MB. QB and REB sit to the right of the array on the VBBL side. The delta-VBE reference fills the bottom band: the PMOS mirror in the middle, the QT1 and QT2 pair on its right with RP, and RSU at the right edge. The start-up kick (MKG and RKG) sits above the mirror, and the three power-down pull-downs sit next to the nodes they discharge. CA, CB and CM lie on Metal5 and TopMetal1 over the bottom band.
 
 | Port | Edge | Layer |
 |---|---|---|
@@ -17,6 +17,7 @@ The DAC array is in the middle, with the bleeder row (QDXA and QDXB) as its lowe
 | FCB | top | Metal3 |
 | VBBL | top | Metal5 |
 | VBIAS | bottom | Metal2 |
+| BOFF | bottom | Metal4 |
 | CODE0 to CODE4 | bottom | Metal3 |
 | VDDL | bottom right | Metal1 |
 | VSS | left | Metal1 rail along the edge |
@@ -49,7 +50,7 @@ LVS merges the parallel units back into the schematic's devices. Eight Nx=1 HBTs
 
 ## Reference
 
-MP1, MP2, MPS and MPM are drawn as one row of 22 sg13_hv_pmos fingers (20 um by 1 um), one NWell on VBIAS with ties along the bottom and the top. The order from the left is
+MP1, MP2, MPS and MPM are drawn as one row of 22 sg13_hv_pmos fingers (10 um by 1 um), one NWell on VBIAS with ties along the bottom and the top. The order from the left is
 
 d S S M S S S M S 1 M 2 S S M S S S M S S d
 
@@ -64,29 +65,43 @@ QT1A to QT1D (Nx=1) and QT2A to QT2D (Nx=8) stand in two rows of six cells, with
 
 The lower row is the upper one mirrored, so both devices have their centroid in the middle of the pair. Every emitter drops on Metal2 to a Metal3 track under its row, ER for QT2 and VSS for QT1. The collectors go to NT and NG tracks above each row, and Metal4 spines at the ends join the two rows. RP stands at the right end between the ER and VSS spines.
 
-RSU (4 pieces) and RNM (2 pieces) are 0.5 um rhigh in straight pieces joined end to end on Metal1. RB is 1 um rsil in 6 pieces. LVS merges the pieces in series. Their lengths are `rb_length`, `rsu_length` and `rnm_length` at the top of the script, and the pieces follow from them.
+RSU is 0.5 um rhigh in 4 straight pieces joined end to end on Metal1, and RB is 1 um rsil in 6 pieces. LVS merges the pieces in series. Their lengths are `rb_length` and `rsu_length` at the top of the script, and the pieces follow from them.
 
-NT, NG, ER and NM are labelled on their wires, so the extracted netlist keeps those names.
+## Start-up and power-down
+
+The pull-downs MPDNT, MPDNM and MPDNG are single sg13_hv_nmos fingers, each with its gate contact above the channel:
+
+| Device | Drain | Placed |
+|---|---|---|
+| MPDNM | NM | left of the mirror under CA, dropping onto the NM Metal4 track |
+| MPDNG | NG | above the right end of the mirror, dropping on Metal2 onto the NG track |
+| MPDNT | NT | in the strip below the QT pair, its drain on the NT spine and its source on the pair's VSS rail |
+
+BOFF, which tusmix_pwr drives high in power-down, enters at the bottom edge and runs along it on Metal4 to the three gates. It reaches MPDNM on Metal3 between the CODE1 and CODE2 lines, because the VBRF and NM tracks on Metal4 are in the way there. MPDNM and MPDNG have a ptap1 beside their source.
+
+MKG stands above the mirror's top ties in a bump of the mirror's NWell, so it needs no ties of its own. Its source goes down on Metal2 to the gate bar, and its drain goes on Metal1 to RKG, a straight 9.6 um rppd whose top end reaches the VSS Metal2 line under the switches. FCB leaves the top band's FCB line on Metal3 to x = 182 um and comes down the right side of the array on Metal4. Between y = 35 and 47 um it changes to Metal5 to cross the CODE lines, while above them Metal4 passes under the VBBL feed of the MB bank. It then runs left on Metal4 at y = 35 um to the gate of MKG.
+
+NT, NG, ER, NM and NK are labelled on their wires, so the extracted netlist keeps those names.
 
 ## Other devices
 
-The Nx=1 HBTs come from the kit's sg13g2_pr.gds. The Nx=2 and Nx=8 HBTs, all resistors, the MIM capacitors, the MOS devices and the 1 um ntap1 ties come from the kit's KLayout PCells, read in with `gds readonly true`. The switch gate contacts are painted in Magic. The sg13_hv_pmos devices get their gate contact in the PCell script, with the thick-oxide marker and the NWell grown over it, because a contact outside the marker would cut its edge. A mirror finger's marker and well fill its whole 3 um pitch, so the fingers of the row merge into one region of each.
+The Nx=1 HBTs come from the kit's sg13g2_pr.gds. The Nx=2 and Nx=8 HBTs, all resistors, the MIM capacitors, the MOS devices and the 1 um ntap1 ties come from the kit's KLayout PCells, read in with `gds readonly true`. The switch gate contacts are painted in Magic. The thick-oxide devices get their gate contact in the PCell script, with the thick-oxide marker (and on the sg13_hv_pmos the NWell) grown over it, because a contact outside the marker would cut its edge. A mirror finger's marker and well fill its whole 3 um pitch, so the fingers of the row merge into one region of each.
 
-Substrate ties are ptap1 cells in the VSS rails of the array, the reference band, the PTAT pair and beside the inverters.
+Substrate ties are ptap1 cells in the VSS rails of the array, the reference band, the PTAT pair, beside the inverters and beside MPDNM and MPDNG.
 
 ## Results
 
-`signoff run signoff/tusmix_bias.toml` passes DRC and LVS (93 devices and 49 nets in netgen's count, 15 ports). The configuration's own row is the DAC step error from benches/bias_dac.sp. The bench holds VBRF at 0.83 V and VBBL at 0.80 V, counts the code from 0 to 31 in 10 ns steps, and compares each step of the VBRF current with the mean step over the whole range. The row asks for under 1 LSB, which makes the DAC monotonic, in five mismatch samples at tt.
+`signoff run signoff/tusmix_bias.toml` passes DRC and LVS (98 devices and 51 nets in netgen's count, 16 ports). The configuration's own row is the DAC step error from benches/bias_dac.sp. The bench holds VBRF at 0.83 V and VBBL at 0.80 V, counts the code from 0 to 31 in 10 ns steps, and compares each step of the VBRF current with the mean step over the whole range. The row asks for under 1 LSB, which makes the DAC monotonic, in five mismatch samples at tt.
 
 | bias_dac, extracted | tt | slow | fast | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| LSB (uA) | 15.59 | 11.80 | 21.07 | 16.70 | 14.74 |
-| step error without mismatch (LSB) | 0.032 | 0.038 | 0.026 | 0.027 | 0.037 |
-| step error, 5 mismatch samples (LSB) | 0.11 to 0.25 | | | | |
+| LSB (uA) | 16.01 | 12.12 | 21.61 | 17.06 | 15.25 |
+| step error without mismatch (LSB) | 0.017 | 0.021 | 0.014 | 0.015 | 0.020 |
+| step error, 5 mismatch samples (LSB) | 0.14 to 0.46 | | | | |
 
-The VBRF current that the bench measures now includes MPS's share, so it changes sign near code 15. Only its steps enter the row.
+The corner figures without mismatch come from `signoff sim signoff/tusmix_bias.toml bias_dac --samples 0` on the extracted block. The VBRF current that the bench measures includes MPS's share, so it changes sign within the code range (between codes 15 and 16 at tt). Only its steps enter the row.
 
-The extraction gives 2,778 fF of wiring capacitance, most of it on the long metal tracks of the array and on the resistor bodies. Magic gives each resistor's body as a net of its own, coupled to its neighbours with no DC path, which slowed the macro transient until the macro top gave every node 1 Tohm to ground (`.option rshunt=1e12`). Every macro bench of signoff/tusmix.toml simulates the extracted block.
+The extraction gives 2,779 fF of wiring capacitance, most of it on the long metal tracks of the array and on the resistor bodies. Magic gives each resistor's body as a net of its own, coupled to its neighbours with no DC path, which slowed the macro transient until the macro top gave every node 1 Tohm to ground (`.option rshunt=1e12`). Every macro bench of signoff/tusmix.toml simulates the extracted block.
 
 ## Open points
 
