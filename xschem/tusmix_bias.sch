@@ -420,25 +420,25 @@ C {sg13g2_pr/rppd.sym} 100 3340 0 0 {name=RP model=rppd spiceprefix=X w=1u l=4.2
 C {lab_pin.sym} 100 3310 0 1 {name=l1032 lab=ER}
 C {lab_pin.sym} 100 3370 0 1 {name=l1033 lab=VSS}
 T {about 1.1k: 50 uA a side at 27 C; rppd for its small temperature coefficient} 130 3380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 3500 0 0 {name=MP1 model=sg13_hv_pmos spiceprefix=X w=10u l=1u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 3500 0 0 {name=MP1 model=sg13_hv_pmos spiceprefix=X w=10u l=0.7u ng=1 m=1}
 C {lab_pin.sym} 440 3530 0 1 {name=l1034 lab=NG}
 C {lab_pin.sym} 400 3500 0 0 {name=l1035 lab=NG}
 C {lab_pin.sym} 440 3470 0 1 {name=l1036 lab=VBIAS}
 C {lab_pin.sym} 440 3500 0 1 {name=l1037 lab=VBIAS}
-T {mirror input, 10 um: its gate line with MPS and MPM settles the loop in about 15 ns} 450 3540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 740 3500 0 0 {name=MP2 model=sg13_hv_pmos spiceprefix=X w=10u l=1u ng=1 m=1}
+T {mirror input, 10/0.7 um: the gate line of all 20 units must settle before the load header closes, and MPS keeps its drain below the gate line at ss, 85 C} 450 3540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 740 3500 0 0 {name=MP2 model=sg13_hv_pmos spiceprefix=X w=10u l=0.7u ng=1 m=1}
 C {lab_pin.sym} 760 3530 0 1 {name=l1038 lab=NT}
 C {lab_pin.sym} 720 3500 0 0 {name=l1039 lab=NG}
 C {lab_pin.sym} 760 3470 0 1 {name=l1040 lab=VBIAS}
 C {lab_pin.sym} 760 3500 0 1 {name=l1041 lab=VBIAS}
 T {as MP1, feeds the diodes} 770 3540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1060 3500 0 0 {name=MPS model=sg13_hv_pmos spiceprefix=X w=130u l=1u ng=13 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1060 3500 0 0 {name=MPS model=sg13_hv_pmos spiceprefix=X w=130u l=0.7u ng=13 m=1}
 C {lab_pin.sym} 1080 3530 0 1 {name=l1042 lab=VBRF}
 C {lab_pin.sym} 1040 3500 0 0 {name=l1043 lab=NG}
 C {lab_pin.sym} 1080 3470 0 1 {name=l1044 lab=VBIAS}
 C {lab_pin.sym} 1080 3500 0 1 {name=l1045 lab=VBIAS}
 T {13 units of MP1: Q1s reference at code 31, about 0.67 mA at 27 C} 1090 3540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1380 3500 0 0 {name=MPM model=sg13_hv_pmos spiceprefix=X w=50u l=1u ng=5 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 3500 0 0 {name=MPM model=sg13_hv_pmos spiceprefix=X w=50u l=0.7u ng=5 m=1}
 C {lab_pin.sym} 1400 3530 0 1 {name=l1046 lab=NM}
 C {lab_pin.sym} 1360 3500 0 0 {name=l1047 lab=NG}
 C {lab_pin.sym} 1400 3470 0 1 {name=l1048 lab=VBIAS}
@@ -488,12 +488,12 @@ C {lab_pin.sym} 1040 3950 0 0 {name=l2013 lab=BOFF}
 C {lab_pin.sym} 1080 3980 0 1 {name=l2014 lab=VSS}
 C {lab_pin.sym} 1080 3950 0 1 {name=l2015 lab=VSS}
 T {parks the mirror gates low, so EN rising finds the mirror on} 1090 3990 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1380 3950 0 0 {name=MKG model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 3950 0 0 {name=MKG model=sg13_hv_pmos spiceprefix=X w=1u l=0.9u ng=1 m=1}
 C {lab_pin.sym} 1400 3980 0 1 {name=l2100 lab=NK}
 C {lab_pin.sym} 1360 3950 0 0 {name=l2101 lab=FCB}
 C {lab_pin.sym} 1400 3920 0 1 {name=l2102 lab=NG}
 C {lab_pin.sym} 1400 3950 0 1 {name=l2103 lab=VBIAS}
-T {pulls the gate line down through RKG during the fast-charge pulse; coupling from VBIAS would otherwise leave the loop starting for 50 ns} 1410 3990 0 0 0.15 0.15 {}
+T {pulls the gate line down during the fast-charge pulse, because VBIAS couples it up at EN rising and the loop would take 50 ns to start; 1/0.9 um so that the kick stays near the loop current at 2.7 V} 1410 3990 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1700 3950 0 0 {name=RKG model=rppd spiceprefix=X w=0.5u l=9.6u b=0 m=1 body=VSS}
 C {lab_pin.sym} 1700 3920 0 1 {name=l2104 lab=NK}
 C {lab_pin.sym} 1700 3980 0 1 {name=l2105 lab=VSS}
