@@ -46,7 +46,8 @@ set devices [list \
     pmos_0p3 pmos "w=0.3u l=0.13u ng=1" \
     nmos_0p15 nmos "w=0.15u l=0.13u ng=1" \
     pmoshv_2 pmosHV "w=2u l=0.45u ng=1" \
-    pmoshv_10 pmosHV "w=10u l=1u ng=1" \
+    pmoshv_kick pmosHV "w=1u l=0.9u ng=1" \
+    pmoshv_10 pmosHV "w=10u l=0.7u ng=1" \
     nmoshv_2 nmosHV "w=2u l=0.45u ng=1" \
     ntap_1 ntap1 "w=1u l=1u" \
     cmim_20 cmim "w=20u l=20u" \
@@ -85,6 +86,12 @@ for name, kind, values in zip(*[iter(words)] * 3):
         box(8, 0.265, 2.9, 0.865, 3.5)
         box(44, -0.62, 2.0, 1.75, 4.0)
         box(31, -0.62, 2.0, 1.75, 4.0)
+    if name == "pmoshv_kick":
+        box(5, 0.34, 1.0, 1.24, 2.5)
+        box(6, 0.71, 2.12, 0.87, 2.28)
+        box(8, 0.49, 1.9, 1.09, 2.5)
+        box(44, -0.62, 1.0, 2.2, 3.0)
+        box(31, -0.62, 1.0, 2.2, 3.0)
     if name == "nmoshv_2":
         box(5, 0.34, 2.0, 0.79, 2.9)
         box(5, 0.265, 2.9, 0.865, 3.5)
@@ -94,9 +101,9 @@ for name, kind, values in zip(*[iter(words)] * 3):
     # The mirror's finger spans its whole 3 um pitch in the well and the thick
     # oxide, so that the fingers of a row merge into one region of each.
     if name == "pmoshv_10":
-        box(5, 0.34, 10.0, 1.34, 11.4)
-        box(6, 0.76, 10.92, 0.92, 11.08)
-        box(8, 0.54, 10.7, 1.14, 11.3)
+        box(5, 0.34, 10.0, 1.04, 11.4)
+        box(6, 0.61, 10.92, 0.77, 11.08)
+        box(8, 0.39, 10.7, 0.99, 11.3)
         box(44, -0.66, -0.62, 2.34, 12.0)
         box(31, -0.66, -0.62, 2.34, 12.0)
 layout.cleanup()
@@ -474,16 +481,16 @@ for {set i 0} {$i < $fingers} {incr i} {
     rect metal1 [expr {$fx + 0.07}] [expr {$ym - 1.3}] [expr {$fx + 0.23}] $ym
     stack 1 2 [expr {$fx + 0.15}] [expr {$ym + 2.0}] 0.2
     if {$letter eq "1"} {
-        rect metal1 [expr {$fx + 1.45}] [expr {$ym + 10.0}] [expr {$fx + 1.61}] [expr {$ym + 11.3}]
+        rect metal1 [expr {$fx + 1.15}] [expr {$ym + 10.0}] [expr {$fx + 1.31}] [expr {$ym + 11.3}]
     } else {
-        stack 1 2 [expr {$fx + 1.53}] [expr {$ym + $mirror_track($letter)}] 0.2
+        stack 1 2 [expr {$fx + 1.23}] [expr {$ym + $mirror_track($letter)}] 0.2
     }
     if {$letter eq "d"} {
         rect metal1 [expr {$fx + 0.07}] [expr {$ym + 10.0}] [expr {$fx + 0.23}] [expr {$ym + 13.8}]
         rect metal1 [expr {$fx + 0.07}] [expr {$ym + 10.7}] [expr {$fx + 0.6}] [expr {$ym + 11.3}]
     }
 }
-rect metal1 [expr {$xm + 3.54}] [expr {$ym + 10.7}] [expr {$xlast - 1.86}] [expr {$ym + 11.3}]
+rect metal1 [expr {$xm + 3.39}] [expr {$ym + 10.7}] [expr {$xlast - 2.01}] [expr {$ym + 11.3}]
 tag NG metal1 [expr {$xm + 30.0}] [expr {$ym + 11.0}]
 
 # well ties along the bottom and the top
@@ -497,12 +504,12 @@ rect nwell [expr {$xm - 1.5}] [expr {$ym - 3.6}] [expr {$xlast + 3.2}] [expr {$y
 
 # tracks: VBIAS from below, VBRF and NM out to the left on Metal4, NT and NG to the right
 set xvbias [expr {$xm + 0.15}]
-hwire metal2 $xvbias [expr {$xlast + 1.53}] [expr {$ym + 2.0}]
+hwire metal2 $xvbias [expr {$xlast + 1.23}] [expr {$ym + 2.0}]
 vwire metal2 $xvbias 2.5 [expr {$ym + 2.0}]
 set xnt 117.0
 set xng 116.0
 foreach {net y x} [list VBRF 4.0 45.4 NM 8.0 46.4] {
-    hwire metal2 $x [expr {$xlast - 1.47}] [expr {$ym + $y}]
+    hwire metal2 $x [expr {$xlast - 1.77}] [expr {$ym + $y}]
     stack 2 4 $x [expr {$ym + $y}]
 }
 hwire metal4 1.8 45.4 [expr {$ym + 4.0}]
@@ -512,10 +519,10 @@ vwire metal5 9.5 [expr {$ym + 8.0}] 48.0
 hwire metal5 9.5 [lspine 5] 48.0
 stack 4 5 [lspine 5] 48.0
 vwire metal4 [lspine 5] 48.0 [expr {$ybleed - 1.9}]
-hwire metal2 [expr {$xm + 34.53}] $xnt [expr {$ym + 6.0}]
+hwire metal2 [expr {$xm + 34.23}] $xnt [expr {$ym + 6.0}]
 stack 2 4 $xnt [expr {$ym + 6.0}]
-stack 1 2 [expr {$xlast - 2.16}] [expr {$ym + 11.0}] 0.2
-hwire metal2 [expr {$xlast - 2.16}] $xng [expr {$ym + 11.0}]
+stack 1 2 [expr {$xlast - 2.31}] [expr {$ym + 11.0}] 0.2
+hwire metal2 [expr {$xlast - 2.31}] $xng [expr {$ym + 11.0}]
 stack 2 4 $xng [expr {$ym + 11.0}]
 
 # PTAT pair
@@ -666,19 +673,19 @@ pin BOFF metal4 69.7 0 70.3 1.0
 # VSS on the right
 set xk 98.0
 set yk 27.0
-place pmoshv_2 $xk $yk
-rect nwell [expr {$xk - 0.62}] [expr {$ym + 14.0}] [expr {$xk + 1.75}] [expr {$yk + 0.5}]
+place pmoshv_kick $xk $yk
+rect nwell [expr {$xk - 0.62}] [expr {$ym + 14.0}] [expr {$xk + 2.2}] [expr {$yk + 0.5}]
 stack 1 2 [expr {$xk + 0.15}] [expr {$yk + 0.5}] 0.2
 vwire metal2 [expr {$xk + 0.15}] [expr {$ym + 11.0}] [expr {$yk + 0.5}]
 stack 1 2 [expr {$xk + 0.15}] [expr {$ym + 11.0}] 0.2
 place rppd_rkg 104.0 [expr {$yk + 0.43}]
-rect metal1 [expr {$xk + 0.9}] $yk 104.48 [expr {$yk + 0.4}]
+rect metal1 [expr {$xk + 1.35}] $yk 104.48 [expr {$yk + 0.4}]
 tag NK metal1 101.5 [expr {$yk + 0.2}]
 set rkg_top [expr {$yk + 0.43 + 9.73}]
 rect metal1 104.02 $rkg_top 104.48 39.8
 stack 1 2 104.25 39.5 0.2
-set xkg [expr {$xk + 0.565}]
-set ykg [expr {$yk + 3.2}]
+set xkg [expr {$xk + 0.79}]
+set ykg [expr {$yk + 2.2}]
 stack 1 4 $xkg $ykg
 
 # VBIAS from the bottom edge to the mirror and RSU, and up the left edge on Metal5

@@ -50,7 +50,7 @@ LVS merges the parallel units back into the schematic's devices. Eight Nx=1 HBTs
 
 ## Reference
 
-MP1, MP2, MPS and MPM are drawn as one row of 22 sg13_hv_pmos fingers (10 um by 1 um), one NWell on VBIAS with ties along the bottom and the top. The order from the left is
+MP1, MP2, MPS and MPM are drawn as one row of 22 sg13_hv_pmos fingers (10 um by 0.7 um), one NWell on VBIAS with ties along the bottom and the top. The order from the left is
 
 d S S M S S S M S 1 M 2 S S M S S S M S S d
 
@@ -95,13 +95,13 @@ Substrate ties are ptap1 cells in the VSS rails of the array, the reference band
 
 | bias_dac, extracted | tt | slow | fast | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| LSB (uA) | 16.01 | 12.12 | 21.61 | 17.06 | 15.25 |
-| step error without mismatch (LSB) | 0.017 | 0.021 | 0.014 | 0.015 | 0.020 |
+| LSB (uA) | 16.11 | 12.17 | 21.83 | 17.13 | 15.39 |
+| step error without mismatch (LSB) | 0.012 | 0.016 | 0.009 | 0.011 | 0.012 |
 | step error, 5 mismatch samples (LSB) | 0.14 to 0.46 | | | | |
 
 The corner figures without mismatch come from `signoff sim signoff/tusmix_bias.toml bias_dac --samples 0` on the extracted block. The VBRF current that the bench measures includes MPS's share, so it changes sign within the code range (between codes 15 and 16 at tt). Only its steps enter the row.
 
-The extraction gives 2,779 fF of wiring capacitance, most of it on the long metal tracks of the array and on the resistor bodies. Magic gives each resistor's body as a net of its own, coupled to its neighbours with no DC path, which slowed the macro transient until the macro top gave every node 1 Tohm to ground (`.option rshunt=1e12`). Every macro bench of signoff/tusmix.toml simulates the extracted block.
+The extraction gives 2,772 fF of wiring capacitance, most of it on the long metal tracks of the array and on the resistor bodies. Magic gives each resistor's body as a net of its own, coupled to its neighbours with no DC path, which slowed the macro transient until the macro top gave every node 1 Tohm to ground (`.option rshunt=1e12`). Every macro bench of signoff/tusmix.toml simulates the extracted block.
 
 ## Open points
 
