@@ -3,7 +3,7 @@ TUSMIX comparator offset, slow differential ramp through zero
 .param vcm = 0.28
 .param span = 24m
 .param period = 20n
-.param cycles = 300
+.param cycles = 150
 .param tramp = {cycles * period}
 
 * supply

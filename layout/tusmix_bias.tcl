@@ -6,7 +6,7 @@ file mkdir $out
 set kit $::env(PDK_ROOT)/ihp-sg13g2
 
 # Resistor lengths in um, and the number of straight pieces each is drawn in
-set rb_length 268
+set rb_length 240
 set rsu_length 73.5
 set rb_pieces 6
 set rsu_pieces 4
@@ -27,7 +27,7 @@ set devices [list \
     rsil_rb rsil "w=1u l=${rb_piece}u" \
     rhigh_rsu rhigh "w=0.5u l=${rsu_piece}u" \
     rppd_unit rppd "w=0.5u l=19.44u" \
-    rppd_rp rppd "w=1u l=4.2u" \
+    rppd_rp rppd "w=1u l=4.05u" \
     rppd_reb rppd "w=2u l=1.3u" \
     rppd_rcf rppd "w=0.5u l=8.6u" \
     rppd_rec rppd "w=0.5u l=1.57u" \

@@ -66,10 +66,10 @@ C {lab_pin.sym} 1380 170 0 1 {name=l710 lab=EAD}
 C {lab_pin.sym} 1380 230 0 1 {name=l711 lab=VSS}
 T {as REAA} 1410 240 0 0 0.15 0.15 {}
 T {reference for the bleeder (VBBL)} 0 250 0 0 0.3 0.3 {}
-C {sg13g2_pr/rsil.sym} 100 340 0 0 {name=RB model=rsil spiceprefix=X w=1u l=268u b=0 m=1 body=VSS}
+C {sg13g2_pr/rsil.sym} 100 340 0 0 {name=RB model=rsil spiceprefix=X w=1u l=240u b=0 m=1 body=VSS}
 C {lab_pin.sym} 100 310 0 1 {name=l11 lab=VBIAS}
 C {lab_pin.sym} 100 370 0 1 {name=l12 lab=VBBL}
-T {about 1.9k, drawn like RL so the load follows VDD and the rsil corner; Q1s share is taken out of it by the legs and QDX} 130 380 0 0 0.15 0.15 {}
+T {about 1.7k, drawn like RL so the load follows VDD and the rsil corner; Q1s share is taken out of it by the legs and QDX} 130 380 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 420 340 0 0 {name=QB model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 440 310 0 1 {name=l13 lab=VBBL}
 C {lab_pin.sym} 400 340 0 0 {name=l14 lab=VBBL}
@@ -416,7 +416,7 @@ C {lab_pin.sym} 1360 3340 0 0 {name=l1029 lab=NT}
 C {lab_pin.sym} 1400 3370 0 1 {name=l1030 lab=ER}
 C {lab_pin.sym} 1400 3340 0 1 {name=l1031 lab=VSS}
 T {as QT2A} 1410 3380 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 100 3340 0 0 {name=RP model=rppd spiceprefix=X w=1u l=4.2u b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 100 3340 0 0 {name=RP model=rppd spiceprefix=X w=1u l=4.05u b=0 m=1 body=VSS}
 C {lab_pin.sym} 100 3310 0 1 {name=l1032 lab=ER}
 C {lab_pin.sym} 100 3370 0 1 {name=l1033 lab=VSS}
 T {about 1.1k: 50 uA a side at 27 C; rppd for its small temperature coefficient} 130 3380 0 0 0.15 0.15 {}
