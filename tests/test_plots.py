@@ -36,15 +36,14 @@ def compression_run(tmp_path, p1db_dbm, printed=None):
 
 
 def gain_run(tmp_path, drop=None):
-    for corner, offset in zip(CORNERS, (0.0, -0.5, 0.4)):
+    for corner, offset in zip(CORNERS, (0.0, -0.5, 0.4, -1.5, 1.2)):
         law = [f"gain_db_code{code} = {5 + 0.1 * code + offset:.3f}" for code in range(32) if code != drop]
         fit = [f"fit_gain_db_code{code} = {5.05 + 0.1 * code + offset:.3f}" for code in (0, 8, 24, 31)]
-        for bench, text in (("model", "\n".join(law + fit)),
-                            ("trim", f"code = 19\ntarget_code = 19\ngain_db = {7.1 + offset}\ngain_code16_db = {6.8 + offset}")):
-            folder = tmp_path / "spec" / bench / corner
-            folder.mkdir(parents=True, exist_ok=True)
-            (folder / "command.log").write_text(text + "\n")
-            (folder / "cells.spice").write_text(CELLS.format(bench=bench))
+        found = f"code = 19\ntarget_code = 19\ngain_db = {7.1 + offset}\ngain_code16_db = {6.8 + offset}"
+        folder = tmp_path / "spec" / "trim" / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "command.log").write_text("\n".join(law + fit) + "\n" + found + "\n")
+        (folder / "cells.spice").write_text(CELLS.format(bench="trim"))
     return tmp_path
 
 
@@ -110,6 +109,7 @@ def test_gain_law_reads_each_bench_at_each_corner(tmp_path):
     laws = gain_law(gain_run(tmp_path))
     assert laws["slow"]["model"][31] == pytest.approx(5 + 3.1 - 0.5)
     assert laws["fast"]["fit"] == pytest.approx({0: 5.45, 8: 6.25, 24: 7.85, 31: 8.55})
+    assert laws["slow_hot"]["model"][0] == pytest.approx(3.5)
     assert (laws["tt"]["trim_code"], laws["tt"]["trim_gain"]) == (19, 7.1)
 
 
@@ -154,12 +154,12 @@ def test_wakeup_plot_is_small(tmp_path):
 
 def test_netlists_are_named(tmp_path):
     run = gain_run(tmp_path)
-    assert netlist_words(run, "model") == "tusmix_core extracted"
-    (run / "spec" / "model" / "tt" / "cells.spice").write_text("* The cells of bench model\n* tusmix_core\n")
-    assert netlist_words(run, "model") == "tusmix_core extracted"
+    assert netlist_words(run, "trim") == "tusmix_core extracted"
+    (run / "spec" / "trim" / "tt" / "cells.spice").write_text("* The cells of bench trim\n* tusmix_core\n")
+    assert netlist_words(run, "trim") == "tusmix_core extracted"
     for corner in CORNERS:
-        (run / "spec" / "model" / corner / "cells.spice").write_text("* The cells of bench model\n* tusmix_core\n")
-    assert netlist_words(run, "model") == "schematics"
+        (run / "spec" / "trim" / corner / "cells.spice").write_text("* The cells of bench trim\n* tusmix_core\n")
+    assert netlist_words(run, "trim") == "schematics"
     with pytest.raises(PlotError, match="bench compression left no netlist"):
         netlist_words(run, "compression")
 

@@ -16,20 +16,20 @@ CONFIG = "signoff/tusmix.toml"
 OUT = "doc/datasheet_figures.rst"
 
 # figures that the behavioural model gives, though its benches also run transistors to fit it
-MODEL_FIGURES = re.compile(r"^(model\.(gain_db_code\d+|step_max_db|range_db|reversals|p1db_model_dbm|target_code)"
-                           r"|trim\.(code|target_code|code_distance|model_\w+)|spread\.(gain_db|code|target_code))$")
+MODEL_FIGURES = re.compile(r"^((model|trim)\.(gain_db_code\d+|step_max_db|range_db|reversals|p1db_model_dbm|target_code)"
+                           r"|trim\.(code|code_distance|model_\w+)|spread\.(gain_db|code|target_code))$")
 
 # receiver figures that no row judges: figure, title, unit
 RECEIVER = (
     ("mixer.lo_at_if_mv", "LO leakage at the IF port, amplitude at 21.6 GHz, code 16", "mV"),
     ("mixer.if_h2_dbc", "Second IF harmonic (4.8 GHz) against the IF tone, RF -40 dBm, code 16", "dBc"),
     ("mixer.if_h3_dbc", "Third IF harmonic (7.2 GHz) against the IF tone, RF -40 dBm, code 16", "dBc"),
-    ("model.p1db_model_dbm", "Input 1 dB compression at code 16, from the model's fit at -32 dBm", "dBm"),
+    ("trim.p1db_model_dbm", "Input 1 dB compression at code 16, from the model's fit at -32 dBm", "dBm"),
     ("model.nf_db", "SSB noise figure estimate, code 16", "dB"),
-    ("model.fit_gain_db_code0", "Conversion gain at code 0, RF -40 dBm", "dB"),
-    ("model.fit_gain_db_code8", "Conversion gain at code 8, RF -40 dBm", "dB"),
-    ("model.fit_gain_db_code24", "Conversion gain at code 24, RF -40 dBm", "dB"),
-    ("model.fit_gain_db_code31", "Conversion gain at code 31, RF -40 dBm", "dB"),
+    ("trim.fit_gain_db_code0", "Conversion gain at code 0, RF -40 dBm", "dB"),
+    ("trim.fit_gain_db_code8", "Conversion gain at code 8, RF -40 dBm", "dB"),
+    ("trim.fit_gain_db_code24", "Conversion gain at code 24, RF -40 dBm", "dB"),
+    ("trim.fit_gain_db_code31", "Conversion gain at code 31, RF -40 dBm", "dB"),
     ("trim.code", "Trim code that the search ends on", ""),
 )
 SUPPLY = (
@@ -320,14 +320,14 @@ def bench_rows(run, corners, entries):
         found = values[figure]
         texts = [number(found[corner]) if corner in found else NOT_RUN for corner in corners]
         kind, _ = figure_source(run, figure)
-        rows.append([about, unit, "none", *texts, "measured" if found else NOT_RUN, kind, f"``{figure}``"])
+        rows.append([about, unit, "none", *texts, "measured" if found else NOT_RUN, kind if found else "", f"``{figure}``"])
     return rows
 
 
 def gain_law_rows(run, corners):
-    values = bench_values(run, corners, [f"model.gain_db_code{code}" for code in GAIN_CODES])
-    return [[str(code), *(number(values[f"model.gain_db_code{code}"][corner])
-                          if corner in values[f"model.gain_db_code{code}"] else NOT_RUN for corner in corners)]
+    values = bench_values(run, corners, [f"trim.gain_db_code{code}" for code in GAIN_CODES])
+    return [[str(code), *(number(values[f"trim.gain_db_code{code}"][corner])
+                          if corner in values[f"trim.gain_db_code{code}"] else NOT_RUN for corner in corners)]
             for code in GAIN_CODES]
 
 
@@ -401,8 +401,9 @@ def table(run, config=CONFIG, root=".", commit=None):
     lines += list_table("Receiver figures", header, bench_rows(run, corners, RECEIVER))
     lines += list_table("Supply by mode", header, bench_rows(run, corners, SUPPLY))
 
-    law_source = figure_source(run, "model.gain_db_code0")[0] or NOT_RUN
-    lines += ["", f"The gain law below is the model bench's (source: {law_source}), at RF -40 dBm with the LO on. "
+    law_source = figure_source(run, "trim.gain_db_code0")[0] or NOT_RUN
+    lines += ["", f"The gain law below is the model as the trim bench fits it (source: {law_source}), at RF -40 dBm "
+                  "with the LO on. "
                   "The model is fitted to transistor runs at codes 0, 8, 24 and 31, which the receiver figures give."]
     lines += list_table("Gain against code (dB)", ["Code", *corners], gain_law_rows(run, corners))
 

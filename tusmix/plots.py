@@ -16,8 +16,9 @@ from tusmix.post_wakeup import EN_RISE_S, wake_time
 from tusmix.run_folder import RunError, netlists, printed, run_commit
 from tusmix.waveform import WaveformError, read_table
 
-CORNERS = ("tt", "slow", "fast")
-COLOURS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
+CORNERS = ("tt", "slow", "fast", "slow_hot", "fast_cold")
+COLOURS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red", "slow_hot": "tab:orange",
+           "fast_cold": "tab:purple"}
 LOAD_OHMS = 200.0
 MIXER_CODE = 16
 
@@ -73,13 +74,12 @@ def save(plt, plot, path, stamp):
 # Gain against code
 
 def gain_law(run):
-    """Per corner: the model's law, the transistor runs that it is fitted to, and trim's gain at its code."""
+    """Per corner: the model's law as the trim bench fits it, its fit runs, and trim's gain at its code."""
     laws = {}
     for corner in CORNERS:
-        model = bench_folder(run, "model", corner)
         trim = bench_folder(run, "trim", corner)
-        law = figures(model, [f"gain_db_code{code}" for code in CODES])
-        fit = figures(model, [f"fit_gain_db_code{code}" for code in FIT_CODES])
+        law = figures(trim, [f"gain_db_code{code}" for code in CODES])
+        fit = figures(trim, [f"fit_gain_db_code{code}" for code in FIT_CODES])
         found, gain = figures(trim, ["code", "gain_db"])
         if found != round(found) or not 0 <= found <= 31:
             raise PlotError(f"{trim}: code {found:g} is not a trim code")
@@ -106,7 +106,7 @@ def plot_gain(run, out, commit):
     axis.set_xlim(-0.5, 31.5)
     path = Path(out) / "datasheet_gain_code.png"
     save(plt, plot, path, f"sign-off run of {commit}; lines: model; points: transistors, "
-                          f"{netlist_words(run, 'model')} (fit), {netlist_words(run, 'trim')} (trim)")
+                          f"{netlist_words(run, 'trim')} (fit and trim)")
     return path
 
 

@@ -498,3 +498,7 @@ C {sg13g2_pr/rppd.sym} 1700 3950 0 0 {name=RKG model=rppd spiceprefix=X w=0.5u l
 C {lab_pin.sym} 1700 3920 0 1 {name=l2104 lab=NK}
 C {lab_pin.sym} 1700 3980 0 1 {name=l2105 lab=VSS}
 T {about 5k, a few times the loop current while the pulse lasts} 1730 3990 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 1700 3500 0 0 {name=RNM model=rhigh spiceprefix=X w=0.5u l=25.7u b=0 m=1 body=VSS}
+C {lab_pin.sym} 1700 3470 0 1 {name=l2200 lab=NM}
+C {lab_pin.sym} 1700 3530 0 1 {name=l2201 lab=VSS}
+T {about 70k takes about 5% of the master's current at every corner (rhigh falls with temperature as NM does), so code 0 gets 14% more current and the first step stays under 0.5 dB} 1730 3540 0 0 0.15 0.15 {}

@@ -45,7 +45,7 @@ about = "Conversion gain after trim"
 
 [[spec]]
 name = "trim_step"
-figure = "model.step_max_db"
+figure = "trim.step_max_db"
 max = 0.5
 unit = "dB"
 about = "Largest gain step between adjacent codes"

@@ -1,4 +1,4 @@
-* The cells of bench model
+* The cells of bench trim
 * tusmix_bias, extracted by Magic
 .subckt tusmix_bias VBIAS VSS
 .ends
