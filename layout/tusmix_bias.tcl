@@ -8,14 +8,17 @@ set kit $::env(PDK_ROOT)/ihp-sg13g2
 # Resistor lengths in um, and the number of straight pieces each is drawn in
 set rb_length 240
 set rsu_length 73.5
+set rnm_length 25.7
 set rb_pieces 6
 set rsu_pieces 4
+set rnm_pieces 1
 
 proc piece {length count} {
     return [format %.2f [expr {double($length) / $count}]]
 }
 set rb_piece [piece $rb_length $rb_pieces]
 set rsu_piece [piece $rsu_length $rsu_pieces]
+set rnm_piece [piece $rnm_length $rnm_pieces]
 
 # Device cells
 # Nx=1 HBTs come from the kit's GDS, everything else from the kit's KLayout
@@ -26,6 +29,7 @@ set devices [list \
     rsil_40 rsil "w=0.5u l=40u" \
     rsil_rb rsil "w=1u l=${rb_piece}u" \
     rhigh_rsu rhigh "w=0.5u l=${rsu_piece}u" \
+    rhigh_rnm rhigh "w=0.5u l=${rnm_piece}u" \
     rppd_unit rppd "w=0.5u l=19.44u" \
     rppd_rp rppd "w=1u l=4.05u" \
     rppd_reb rppd "w=2u l=1.3u" \
@@ -619,6 +623,15 @@ vwire metal2 196.75 2.5 10.72
 stack 1 3 202.75 10.72
 vwire metal3 202.75 10.72 17.2
 hwire metal3 $last(1) 202.75 17.2
+
+# RNM under CM, from the NM track up to the VSS line under the switches
+set xnm 15.75
+set ynm [expr {39.5 - 0.28 - $rnm_piece}]
+meander rhigh_rnm $rnm_piece $xnm $ynm $rnm_pieces
+stack 1 2 [expr {$xnm + 0.25}] 39.5 0.2
+stack 1 3 [expr {$xnm + 0.25}] [expr {$ynm - 0.28}]
+vwire metal3 [expr {$xnm + 0.25}] [expr {$ynm - 0.28}] [expr {$ym + 8.0}]
+stack 3 4 [expr {$xnm + 0.25}] [expr {$ym + 8.0}]
 
 # Power-down pull-downs and start-up kick
 # MPDNM on the NM track left of the mirror, MPDNG and MKG above the mirror's

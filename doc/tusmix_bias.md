@@ -65,7 +65,7 @@ QT1A to QT1D (Nx=1) and QT2A to QT2D (Nx=8) stand in two rows of six cells, with
 
 The lower row is the upper one mirrored, so both devices have their centroid in the middle of the pair. Every emitter drops on Metal2 to a Metal3 track under its row, ER for QT2 and VSS for QT1. The collectors go to NT and NG tracks above each row, and Metal4 spines at the ends join the two rows. RP stands at the right end between the ER and VSS spines.
 
-RSU is 0.5 um rhigh in 4 straight pieces joined end to end on Metal1, and RB is 1 um rsil in 6 pieces. LVS merges the pieces in series. Their lengths are `rb_length` and `rsu_length` at the top of the script, and the pieces follow from them.
+RSU is 0.5 um rhigh in 4 straight pieces joined end to end on Metal1, and RB is 1 um rsil in 6 pieces. LVS merges the pieces in series. RNM, which takes a small share of the DAC master's current from NM to VSS, is one straight 25.7 um piece of 0.5 um rhigh under CM, reaching the NM track on Metal3 at its lower end and the VSS line under the switches at its upper end. The lengths are `rb_length`, `rsu_length` and `rnm_length` at the top of the script, and the pieces follow from them.
 
 ## Start-up and power-down
 
@@ -91,15 +91,15 @@ Substrate ties are ptap1 cells in the VSS rails of the array, the reference band
 
 ## Results
 
-`signoff run signoff/tusmix_bias.toml` passes DRC and LVS (98 devices and 51 nets in netgen's count, 16 ports). The configuration's own row is the DAC step error from benches/bias_dac.sp. The bench holds VBRF at 0.83 V and VBBL at 0.80 V, counts the code from 0 to 31 in 10 ns steps, and compares each step of the VBRF current with the mean step over the whole range. The row asks for under 1 LSB, which makes the DAC monotonic, in five mismatch samples at tt.
+`signoff run signoff/tusmix_bias.toml` passes DRC and LVS (99 devices and 51 nets in netgen's count, 16 ports). The configuration's own row is the DAC step error from benches/bias_dac.sp. The bench holds VBRF at 0.83 V and VBBL at 0.80 V, counts the code from 0 to 31 in 10 ns steps, and compares each step of the VBRF current with the mean step over the whole range. The row asks for under 1 LSB, which makes the DAC monotonic, in five mismatch samples at tt.
 
 | bias_dac, extracted | tt | slow | fast | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| LSB (uA) | 16.11 | 12.17 | 21.83 | 17.13 | 15.39 |
+| LSB (uA) | 15.97 | 12.08 | 21.54 | 17.12 | 15.05 |
 | step error without mismatch (LSB) | 0.012 | 0.016 | 0.009 | 0.011 | 0.012 |
-| step error, 5 mismatch samples (LSB) | 0.14 to 0.46 | | | | |
+| step error, 5 mismatch samples (LSB) | 0.13 to 0.34 | | | | |
 
-The corner figures without mismatch come from `signoff sim signoff/tusmix_bias.toml bias_dac --samples 0` on the extracted block. The VBRF current that the bench measures includes MPS's share, so it changes sign within the code range (between codes 15 and 16 at tt). Only its steps enter the row.
+The corner figures without mismatch come from `signoff sim signoff/tusmix_bias.toml bias_dac --samples 0` on the extracted block. The VBRF current that the bench measures includes MPS's share, so it changes sign within the code range (between codes 13 and 14 at tt). Only its steps enter the row.
 
 The extraction gives 2,772 fF of wiring capacitance, most of it on the long metal tracks of the array and on the resistor bodies. Magic gives each resistor's body as a net of its own, coupled to its neighbours with no DC path, which slowed the macro transient until the macro top gave every node 1 Tohm to ground (`.option rshunt=1e12`). Every macro bench of signoff/tusmix.toml simulates the extracted block.
 
