@@ -5,6 +5,101 @@ Each entry is a failure met while designing, with its cause and the fix that is
 now in the schematics. Figures name the run that gave them, and come from
 schematic transistors unless they name the extracted core.
 
+Operating range
+---------------
+
+The runs named "signal path" here used benches/core.sp at a 1 ps step with
+tusmix_core extracted and tusmix_bias from its schematic, and "macro" runs
+used signoff sim on the whole macro, unless they name the sign-off run.
+
+**Q1's current followed the supply and fell with temperature.** With the rsil
+feeds, the signal path at code 16 gave 3.02 dB at slow_hot (ss, 2.3 V, 85 C)
+against 10.73 dB at fast_cold (ff, 2.7 V, -20 C), because Q1's programmed
+current was 0.28 against 0.60 mA and the gain at a fixed current falls with
+temperature as well. Q1's reference and the DAC master are now fed by a
+delta-VBE reference: four Nx=1 diodes against four Nx=8 devices over a
+1.05 kohm rppd, mirrored by sg13_hv_pmos units into VBRF (13 units) and the
+master (5 units). RB still feeds VBBL from VBIAS, so the load follows the
+supply, and a 12-unit sink from the master takes Q1's code-0 share out of the
+bleeder's reference. The signal path then gave, before RB was shortened:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Q1 programmed, codes 0, 16, 31 (mA)
+     - Gain, codes 0, 16, 31 (dB)
+     - Before, codes 0, 16, 31 (dB)
+   * - tt
+     - 0.19, 0.44, 0.67
+     - 4.11, 8.53, 9.83
+     - 5.89, 8.14, 9.17
+   * - slow
+     - 0.14, 0.33, 0.51
+     - 3.28, 7.55, 8.85
+     -
+   * - fast
+     - 0.26, 0.59, 0.91
+     - 4.65, 9.10, 10.54
+     -
+   * - slow_hot
+     - 0.20, 0.47, 0.72
+     - 1.20, 5.83, 8.30
+     - -0.02, 3.02, 4.67
+   * - fast_cold
+     - 0.18, 0.42, 0.64
+     - 6.02, 9.98, 10.93
+     - 9.53, 10.73, 11.07
+
+The gain at code 16 now spans 4.2 dB over the five corners without mismatch,
+against 7.7 dB before, and code 31 is 3.5 times code 0 against 2.1 before.
+What is left is mostly the HBT corner at a fixed current: fast_cold at
+0.42 mA gives about 4 dB more than slow_hot at 0.47 mA. The rppd corner moves
+the reference the wrong way there (about 9% less current at wcs), and no
+resistor type avoids that, since every type is high at wcs.
+
+**A single wide finger of sg13_lv_pmos passed a tenth of its current.** At
+slow_hot the DAC's MSB switch dropped 0.6 V at code 0 and its sink
+saturated, so the LSB came out 10% small and code 0 read 0.33 mA where
+0.20 mA was meant. Doubling the width made it worse. A bench of the device
+alone at ss and -20 C with 0.83 V of gate drive gave 183 uA for w=32u ng=1,
+95 uA for w=64u ng=1 and 1.74 mA for w=64u ng=8. The switches of bits 2, 3
+and 4 now have 4 um fingers (ng=2, 4, 8) at their old widths, and the MSB's
+drain sits 30 mV (slow) to 63 mV (slow_hot) below VBRF at code 0 (DC operating points of the signal path).
+
+**The reference took 50 ns to start.** VBIAS couples the mirror's gate line
+up through 1.3 pF of gate capacitance when the bias header closes, so every
+mirror device starts off and the loop has only its start-up resistor and
+QT2's small current to pull the line down. At slow the loop current was at 42%
+of its final value 10 ns after EN and at 98% after 50 ns, and the wake-up run
+was still drifting at 100 ns. A pull-down on the gate line during the
+fast-charge pulse (MKG, gated by FCB, into the 5 kohm RKG) and 10 um mirror
+units at 0.7 um instead of 20 um at 1 um fixed it. The kick must stay small:
+with MKG at 10/0.45 um the loop ran 7% over its final current at tt and 20%
+over at fast_cold while the pulse lasted and settled only after the load
+header had closed. At 1/0.9 um the loop settles within 2% before the header
+closes at every corner in the macro runs (project row reference_starts_first).
+
+**The master line and the reference's bases stayed up in power-down.** A
+diode cannot pull its own base below about 0.45 V, so NM and NT decayed for
+microseconds after EN fell (the review case R52). sg13_hv_nmos pull-downs on
+NT, NM and the gate line NG now take BOFF, which tusmix_pwr exports as its
+bias_off, and the powerdown bench lists NT among the bases.
+
+**The mirror output ran out of margin at slow_hot.** With 20 um by 1 um units
+the gate line sat 34 mV below VBRF's level at slow_hot, so MPS worked with
+its drain above its gate (project row mirror_margin). The 10 um by 0.7 um
+units lift the gate line by about 0.13 V.
+
+**QT2's collector sits at the gate line, up to 1.95 V at 2.7 V.** The gate
+line is VBIAS less one PMOS VGS, so QT2 sees 1.51 V at fast_cold in steady
+state and up to 1.95 V for about a nanosecond when EN rises and VBIAS couples
+the line up. A 5 kohm collector resistor with 1 pF from the gate line to VSS
+(macro runs) brought the worst VCE to 1.57 to 1.71 V but made the loop settle
+10 to 15 ns after the load header closed. This is open (hbt_vce in
+signoff/pending); an NPN cascode on QT2 with its base held near 1.2 V is the
+next thing to try.
+
 Corners and mismatch
 --------------------
 
@@ -689,6 +784,59 @@ signoff/tusmix.toml took 20.2 minutes and its faults 6.3. That is within the
 little to spare. The next cuts, if they are needed, are the pdet run that
 both fits make (70 s, of which the model needs only the slope and the LO
 shift) and the mixer run length of the fit.
+
+**Five corners took the sign-off to 271 CPU minutes.** The spec check of
+signoff/tusmix.toml on commit 679325a, before RNM (``signoff run`` on this
+8-core machine) took 47 minutes and 16,265 CPU
+seconds (user and system) with its faults. Its benches, from each run's own
+CPU time (command benches) or its run time with eight runs side by side
+(decks):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU min
+   * - trim
+     - 5
+     - 67 (13.4 a corner: seven mixer runs of 75 to 99 s, refstep 117 to 134 s, pdet 60 to 95 s)
+   * - spread
+     - 30
+     - 61 (2.0 a sample: the core at two codes 42 to 46 s each, comparator 13.5 s)
+   * - mixer
+     - 35
+     - 49 (1.4 a run)
+   * - calcheck
+     - 5
+     - 19
+   * - headroom
+     - 5
+     - 13
+   * - wakeup
+     - 5
+     - 12
+   * - model, at tt only
+     - 1
+     - 7.4
+   * - comparator, 150-cycle ramp
+     - 30
+     - 6.3
+   * - pdet, polarity, powerdown, compression, pdet_offset, pwr, noise, sar_flow
+     -
+     - 22
+   * - faults
+     - 4
+     - about 9
+
+The comparator's ramp went from 300 to 150 cycles of 20 ns over the same
+24 mV, so the ramp moves 0.16 mV a decision against a 0.5 mV offset sigma.
+The model bench now runs at tt only, for model_step_typical and its fault,
+because the trim bench prints the law's step, range and reversals at every
+corner. That is still about 80 CPU minutes over the 200 that a 2-core
+machine finishes inside CI's 120 minutes, so CI is not yet safe on such a
+machine. The trim bench's seven mixer runs and the spread bench's two core
+runs a sample are where the time is.
 
 Time step
 ---------

@@ -422,3 +422,104 @@ no fault.
      - sar_sim: EN low at every step at wait counts 0, 1, 62 and 63, with 0, 1 and 2 trailing
        edges and EN high again (logic_bench); the single-register version
        gives 1 failure there.
+
+Review of the operating-range revision
+--------------------------------------
+
+The five-corner lock put the slow HBT corner with 85 C and the fast one with
+-20 C, where the temperature no longer cancels the process. The revision
+feeds Q1's reference and the DAC master from a delta-VBE reference and keeps
+RB from VBIAS for the load. R47 to R51 were found on the plan of the
+revision before it was built. A fresh reviewer then got the specification,
+the plan and the changed plan of the reference (sizes as first proposed:
+RA and RM removed, a 47-to-16 LSB range, a start-up resistor and a park
+resistor, no pull-down transistors), sized a trial version on the schematic
+netlists and reported R52 to R56. The figures under "covered by" come from
+the macro runs and the sign-off run named in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R47
+     - A reference fed from PMOS mirror drains leaves its nodes with no
+       resistive path to a pulled-down line, so they sit at a few hundred
+       millivolts after EN falls.
+     - high
+     - sg13_hv_nmos pull-downs on NT, NM and the gate line NG, gated by BOFF
+       (tusmix_pwr's bias_off). The start-up is checked from that state.
+     - bases_low at every corner, with NT in the powerdown bench's list;
+       reference_starts_first (wakeup) at every corner.
+   * - R48
+     - A wider range moves the IF node with the code, and the only IF row
+       at 2.3 V was at code 16.
+     - high
+     - RB was shortened from 320 to 240 um for the new split. The bleeder's
+       mirror ratio (about 1.6) was not changed, so the load still falls
+       with the code where the bleeder gives up more than Q1 takes.
+     - if_dc_code0_own_supply and if_dc_code31_own_supply (the trim bench's
+       fit runs at each corner's own supply), if_dc_code0 and if_dc_code31
+       at 2.7 V.
+   * - R49
+     - The bias header's drop eats the mirror's headroom at 2.3 V and
+       -20 C.
+     - medium
+     - The mirror stays on VBIAS. The fresh reviewer's trial measured the header's real
+       drop (about 100 mV at slow) and found 1.31 V left across the VBRF
+       output. The mirror units went from 20/1 um to 10/0.7 um, which lifts
+       the gate line by about 0.13 V.
+     - mirror_margin (mixer, every corner): VBRF and NM below the gate line.
+   * - R50
+     - At slow_hot and code 31 the bleeder runs out before the range
+       straddles the target.
+     - high
+     - Not fixed: the extraction loss at slow_hot was not won back, and at
+       code 31 Q1 takes nearly all of the load there.
+     - calibration, ref_above_at_code31 and the trim bench's
+       fit_bleeder_ma_code31 at slow_hot; listed in signoff/pending.
+   * - R51
+     - The bleeder's collector resistor no longer fits its current range.
+     - medium
+     - Not changed in this revision.
+     - hbt_vce and the IF rows; the bleeders' base-collector margin is not
+       printed yet (listed).
+   * - R52
+     - NM has no discharge path in power-down: with the master diodes alone
+       it is still at 0.48 V 300 ns after EN falls at slow.
+     - high
+     - MPDNM on BOFF (and MPDNT, MPDNG), and NT in the powerdown list.
+     - bases_low at every corner.
+   * - R53
+     - With RB unchanged the IF node reaches 1.59 V at fast_cold and fast;
+       the bleeder at slow_hot, code 31, carries 68 uA. With rsil at wcs and
+       rppd at bcs the IF node falls to 0.99 V at slow_hot, code 31.
+     - high
+     - RB 240 um. The split resistor corners are not run.
+     - IF rows as for R48; the split corners are listed with the crossings.
+   * - R54
+     - The MSB switch starves at slow_hot: it passes 176 uA at 0.5 V of drop
+       where 224 uA are needed, so code 0 reads 18.9 LSB instead of 16.
+     - medium
+     - Found in the same runs: a single wide sg13_lv_pmos finger passes a
+       tenth of what 4 um fingers pass (design notes). The switches of bits
+       2 to 4 have 4 um fingers at their old widths.
+     - trim_step and trim_range at every corner; the bias_dac row.
+   * - R55
+     - Four Nx=8 devices are four instances, so the delta-VBE core's current
+       has 3.3% sigma from mismatch, and the range moves by 0.35 dB.
+     - medium
+     - Not changed: 32 unit instances would add 28 HBTs to every transient.
+     - untrimmed_low and untrimmed_high (six samples a corner), the spread
+       bench.
+   * - R56
+     - The loop is not up when the load header closes (14% of its current
+       at slow), and the start-up resistor adds 5 to 9% to the current.
+     - low
+     - A pull-down on the gate line during the fast-charge pulse (MKG, RKG)
+       and smaller mirror units; the start-up resistor stays.
+     - reference_starts_first at every corner.

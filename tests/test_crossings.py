@@ -14,7 +14,7 @@ def test_mismatch_ranges_keep_their_low_end():
 def test_every_crossing_gets_a_corner_entry():
     entries = corner_entries()
     assert entries.count("[[corner]]") == len(CORNERS)
-    assert 'name = "ss_hot_23"\nprocess = "ss"\nvdd = 2.3\ntemp = 85' in entries
+    assert 'name = "ff_hot_23"\nprocess = "ff"\nvdd = 2.3\ntemp = 85' in entries
 
 
 def test_a_missing_figure_is_written_as_missing():

@@ -9,7 +9,7 @@ from tusmix.offset import OffsetError, offset_from_table
 from tusmix.waveform import WaveformError, read_table
 
 # the signal path alone, at two codes either side of where the targets lie
-LAW_CODES = (6, 18)
+LAW_CODES = (4, 24)
 RUN_END = "10n"
 LEVEL_STEP_DB = 1.0
 

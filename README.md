@@ -10,9 +10,11 @@ The core is a single-ended npn13G2 cascode mixer. RF drives the bases of the
 common-emitter stage Q1 (four instances, each with a DC emitter resistor that a
 capacitor bypasses at 24 GHz), the LO drives the base of the common-base
 transistor Q2, and the IF is taken at Q2's collector across an rsil load. An
-emitter follower drives the next stage (200 ohm in parallel with 150 fF). A 1:1
-bias mirror with a 5-bit current-steering trim DAC sets Q1's current while a
-bleeder keeps the load current constant, two matched HBT peak detectors and a
+emitter follower drives the next stage (200 ohm in parallel with 150 fF). Q1's
+current comes from a delta-VBE reference through a 1:1 mirror, so it rises with
+temperature and does not follow the supply, and a 5-bit current-steering trim
+DAC from the same reference divides it against a bleeder that takes the rest of
+a load current set by an rsil feed from the supply. Two matched HBT peak detectors and a
 StrongARM comparator let a successive-approximation search in tusmix_cal
 (SystemVerilog, rtl/tusmix_cal.sv) set the trim code from a -32 dBm calibration
 tone, and EN powers the macro down between listen windows. The datasheet for
@@ -31,8 +33,8 @@ users of the macro is [doc/datasheet.rst](doc/datasheet.rst).
                                                                           tusmix_pdet (IF) --+
  REF 50R (unterminated) ------------------------------------------------> tusmix_pdet (REF) -+--> tusmix_cmp --> CMP
                                                                                                    ^ CLK, EN
- tusmix_cal (SAR) --> CODE[4:0] --> tusmix_bias (rsil feeds, 1:1 reference, 5-bit DAC of npn sinks and lv PMOS pairs) --> VBRF VBBL VCAS VBEF VBDET
- EN, CAL ----> tusmix_pwr (level shifters, headers, clamps, pull-downs, one-shot) --> VBIAS VDBIAS VLOAD VDET FC FCB
+ tusmix_cal (SAR) --> CODE[4:0] --> tusmix_bias (delta-VBE reference, rsil load feed, 1:1 reference, 5-bit DAC of npn sinks and lv PMOS pairs) --> VBRF VBBL VCAS VBEF VBDET
+ EN, CAL ----> tusmix_pwr (level shifters, headers, clamps, pull-downs, one-shot) --> VBIAS VDBIAS VLOAD VDET FC FCB BOFF
 ```
 
 tusmix_core and tusmix_bias are drawn ([doc/tusmix_core.md](doc/tusmix_core.md),
