@@ -207,7 +207,7 @@ def test_receiver_figures_land_in_their_corners():
 
 def test_model_figures_and_fit_runs_have_their_own_sources():
     found = tables(generate())["Receiver figures"]
-    p1db = found["Input 1 dB compression at code 16, from the model's fit at -32 dBm"]
+    p1db = found["Input 1 dB compression at code 16, from the model's fit at -32 dBm (absent where the fit lost no gain there)"]
     fit = found["Conversion gain at code 24, RF -40 dBm"]
     assert (p1db["slow"], p1db["Source"]) == ("-24.6", "model")
     assert (fit["fast"], fit["Source"]) == ("7.85", "extracted")

@@ -117,3 +117,15 @@ def test_straight_law_in_log_current_is_kept_exactly():
     model = Model(programmed_ma=currents, fit_gain_db=fit, detector=Detector(slope_mv_db=15.0))
     for code in CODES:
         assert model.small_signal_db(code) == pytest.approx(5.0 + 4.0 * math.log(currents[code]))
+
+
+def test_law_figures_leave_out_a_p1db_that_the_fit_did_not_see():
+    from tusmix.bench_model import law_figures
+    from tusmix.model import linear_law
+    flat = linear_law(5.0, 0.1)
+    expanded = Model(programmed_ma=flat.programmed_ma, fit_gain_db=flat.fit_gain_db,
+                     cal_gain_db=flat.small_signal_db(16) + 0.1, detector=flat.detector)
+    assert "p1db_model_dbm" not in law_figures(expanded)
+    compressed = Model(programmed_ma=flat.programmed_ma, fit_gain_db=flat.fit_gain_db,
+                       cal_gain_db=flat.small_signal_db(16) - 0.2, detector=flat.detector)
+    assert law_figures(compressed)["p1db_model_dbm"] == pytest.approx(-32 + 10 * math.log10(1 / 0.2))

@@ -1,5 +1,6 @@
 """The model bench: fit at this corner, then the law that the search will see."""
 
+import math
 import sys
 
 from tusmix import deck
@@ -14,9 +15,11 @@ def law_figures(model):
         "step_max_db": model.step_max_db(),
         "range_db": model.range_db(),
         "reversals": len(model.reversals()),
-        "p1db_model_dbm": model.p1db_dbm(),
         "target_code": model.target_code(),
     }
+    # no P1dB where the fit saw no gain lost at -32 dBm
+    if math.isfinite(model.p1db_dbm()):
+        figures["p1db_model_dbm"] = model.p1db_dbm()
     for code in CODES:
         figures[f"gain_db_code{code}"] = model.gain_db(code)
     return figures

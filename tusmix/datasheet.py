@@ -24,7 +24,7 @@ RECEIVER = (
     ("mixer.lo_at_if_mv", "LO leakage at the IF port, amplitude at 21.6 GHz, code 16", "mV"),
     ("mixer.if_h2_dbc", "Second IF harmonic (4.8 GHz) against the IF tone, RF -40 dBm, code 16", "dBc"),
     ("mixer.if_h3_dbc", "Third IF harmonic (7.2 GHz) against the IF tone, RF -40 dBm, code 16", "dBc"),
-    ("trim.p1db_model_dbm", "Input 1 dB compression at code 16, from the model's fit at -32 dBm", "dBm"),
+    ("trim.p1db_model_dbm", "Input 1 dB compression at code 16, from the model's fit at -32 dBm (absent where the fit lost no gain there)", "dBm"),
     ("model.nf_db", "SSB noise figure estimate, code 16", "dB"),
     ("trim.fit_gain_db_code0", "Conversion gain at code 0, RF -40 dBm", "dB"),
     ("trim.fit_gain_db_code8", "Conversion gain at code 8, RF -40 dBm", "dB"),
