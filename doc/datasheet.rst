@@ -29,7 +29,7 @@ Block diagram
                                    +--------------------------+       | tusmix_pdet |<-+
                                      ^ VBRF, VBBL, VCAS               +-------------+
                                      |                                       | PDI
-  CODE[4:0] ------------------> tusmix_bias (1:1 mirror, 5-bit DAC)          v
+  CODE[4:0] ------------------> tusmix_bias (dVBE ref., 5-bit DAC)          v
                                      ^ VBIAS, VDBIAS                   +------------+
                                      |                                 | tusmix_cmp |--> CMP
   EN, CAL --------------------> tusmix_pwr (headers, pull-downs,      +------------+
@@ -47,9 +47,11 @@ Operation
 ---------
 
 **Listening.** With EN high and CAL low, the headers in tusmix_pwr supply the
-bias block and the load. The bias block sets Q1's current through a 1:1
-mirror, and its DAC moves that current with CODE, so a higher code gives more
-gain. The detectors draw no current while CAL is low.
+bias block and the load. A delta-VBE reference in the bias block sets Q1's
+current through a 1:1 mirror, so it rises with temperature and does not follow
+VDD, and its DAC moves that current with CODE, so a higher code gives more
+gain. The load current follows VDD through an rsil feed, and a bleeder takes
+what Q1 does not. The detectors draw no current while CAL is low.
 
 **Calibration.** A -32 dBm tone is applied at RF and a 2.4 GHz reference at REF
 (35.6 mV on the pad). A rising edge on tusmix_cal's start input begins a
@@ -161,7 +163,7 @@ comparator clock.
 Operating conditions
 --------------------
 
-Every figure is judged at three corners of the kit. The limits are the
+Every figure is judged at five corners of the kit. The limits are the
 specification's (signoff/tusmix.limits.toml, which the project may not
 change), and signoff/tusmix.toml adds the project's own rows and the
 benches.
@@ -193,6 +195,18 @@ benches.
      - 2.7
      - 1.32
      - 85
+   * - slow_hot
+     - ss
+     - wcs
+     - 2.3
+     - 1.08
+     - 85
+   * - fast_cold
+     - ff
+     - bcs
+     - 2.7
+     - 1.32
+     - -20
 
 Unless a row says otherwise, the figures are taken with RF at -40 dBm and
 24 GHz, the LO at 0 dBm and 21.6 GHz, code 16 and the IF port loaded with
@@ -218,7 +232,7 @@ figure is an estimate. The noise bench runs a small-signal noise analysis with
 the LO off, where the mixer is a cascode amplifier. The RF stage's noise factor
 is then scaled by pi^2/2 for a switch of 50% duty, and the IF node's own noise
 is referred to the input through the conversion gain (tusmix/post_noise.py).
-The model bench repeats that estimate at every corner.
+The model bench repeats that estimate at tt.
 
 .. include:: datasheet_figures.rst
 
@@ -236,7 +250,7 @@ right corner.
 
 .. figure:: datasheet_gain_code.png
 
-   Gain against code at the three corners. The lines are the model, the
+   Gain against code at the five corners. The lines are the model as the trim bench fits it, the
    circles the transistor runs it is fitted to, and the stars the macro at the
    code that the trim search found.
 

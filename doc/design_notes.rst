@@ -91,6 +91,19 @@ the gate line sat 34 mV below VBRF's level at slow_hot, so MPS worked with
 its drain above its gate (project row mirror_margin). The 10 um by 0.7 um
 units lift the gate line by about 0.13 V.
 
+**The first step of the law came out at 0.52 dB.** With code 31 at 3.5 times
+code 0, the sign-off run of commit 679325a gave a largest step of 0.49 to
+0.55 dB over the five corners, at code 0, where the gain rises fastest with
+current. RNM (about 84 kohm of rhigh at 0.9 V) now takes a few percent of the
+master's current, so every leg is that much smaller while VBRF's feed stays,
+and code 0 gets more of the feed. rhigh falls with temperature as NM's level
+does, so the share stays about the same at every corner. The trim bench
+(signoff sim at five corners, extracted core and bias) then gave a largest
+step of 0.39 to 0.44 dB and a range of 4.44 to 6.40 dB, against 5.30 to
+6.97 dB before. The range at fast_cold is now less than the untrimmed
+spread (4.88 dB over corners and samples in the run of 679325a, 5.32 dB in
+the run of cdbd5c4).
+
 **QT2's collector sits at the gate line, up to 1.95 V at 2.7 V.** The gate
 line is VBIAS less one PMOS VGS, so QT2 sees 1.51 V at fast_cold in steady
 state and up to 1.95 V for about a nanosecond when EN rises and VBIAS couples
@@ -831,9 +844,12 @@ CPU time (command benches) or its run time with eight runs side by side
 
 The comparator's ramp went from 300 to 150 cycles of 20 ns over the same
 24 mV, so the ramp moves 0.16 mV a decision against a 0.5 mV offset sigma.
+The 30-sample sigma at tt read 0.492 mV in the run of 679325a, against
+0.49 mV with 300 cycles in the run of a6e659d.
 The model bench now runs at tt only, for model_step_typical and its fault,
 because the trim bench prints the law's step, range and reversals at every
-corner. That is still about 80 CPU minutes over the 200 that a 2-core
+corner. The whole CI of commit cdbd5c4 (``bash .ci/run`` in a fresh clone with an
+empty HOME) then took 56.7 minutes and 312 CPU minutes. That is over the 200 that a 2-core
 machine finishes inside CI's 120 minutes, so CI is not yet safe on such a
 machine. The trim bench's seven mixer runs and the spread bench's two core
 runs a sample are where the time is.

@@ -2,9 +2,9 @@
 
 TUSMIX is a 24 GHz receive mixer hard macro on IHP SG13G2 for a duty-cycled
 wireless sensor node. It converts 24 GHz RF with a 21.6 GHz LO to a 2.4 GHz IF
-with about 7 dB of conversion gain after trim, drawing about 10.5 mW while
-listening and 1.6 uA in power-down at the fast corner, almost all of it the
-trim logic's leakage.
+with about 7 dB of conversion gain after trim, drawing about 11.9 mW while
+listening at typical and 1.6 uA in power-down at the fast corner, almost all of
+it the trim logic's leakage.
 
 The core is a single-ended npn13G2 cascode mixer. RF drives the bases of the
 common-emitter stage Q1 (four instances, each with a DC emitter resistor that a
@@ -45,65 +45,74 @@ layouts.
 ## Results
 
 The figures below come from the sign-off run that `bash .ci/run` made on commit
-a6e659d in a fresh clone (`signoff run signoff/tusmix.toml`, bench named in the
-last column), with tusmix_core and tusmix_bias extracted from their layouts and
-every other block simulated from its schematic, unless the row says otherwise. The slow corner is
-ss at 2.3 V and -20 C, the fast corner ff at 2.7 V and 85 C; headroom runs at
-2.7 V at each.
+cdbd5c4 in a fresh clone with an empty HOME (`signoff run signoff/tusmix.toml`,
+bench named in the last column). Every macro bench simulates tusmix_core and
+tusmix_bias extracted from their layouts and the other blocks from their
+schematics. Rows marked model come from the behavioural model that the trim
+and spread benches fit at each corner. The corners are tt (2.5 V, 27 C), slow
+(ss, wcs, 2.3 V, -20 C), fast (ff, bcs, 2.7 V, 85 C), slow_hot (ss, wcs,
+2.3 V, 85 C) and fast_cold (ff, bcs, 2.7 V, -20 C); rows marked 2.7 V run at
+2.7 V at each. The run ends in SIGNOFF OPEN: every item that fails is listed
+with its reason in [signoff/pending](signoff/pending), which CI prints.
 
-| Figure | Limit | tt | slow | fast | Run |
-|---|---|---|---|---|---|
-| Conversion gain before trim, code 16, RF -40 dBm (dB) | at least 5 at tt | 7.85 | 7.45 | 7.59 | mixer |
-| Same, over 6 mismatch samples (dB) | at least 0 | 7.61 to 8.11 | 7.02 to 7.73 | 7.24 to 7.83 | mixer, samples |
-| Untrimmed spread over corners and samples (dB) | (goal) | 1.09 | | | goal untrimmed_spread_db |
-| Model gain law, codes 0 to 31: range, largest step (dB) | range at least 1, step at most 0.5 | 3.28, 0.19 | 2.84, 0.16 | 3.83, 0.23 | model |
-| Trim range less the untrimmed spread (dB) | at least 1 (goal) | 1.76 | | | goal trim_range_margin_db |
-| Gain law of the signal path: range, largest step (dB) | | 3.49, 0.22 | 2.99, 0.18 | 4.19, 0.27 | make gainlaw-corners, signal path at 1 ps, commit f26344a |
-| Code found by the search (model's target) | | 9 (9) | 13 (13) | 11 (11) | trim |
-| Gain after trim at the code found, RF -40 dBm (dB) | at least 5 | 7.08 | 7.20 | 6.98 | trim |
-| Model error, worse of the code found and code 16 (dB) | at most 1 | 0.015 | 0.013 | 0.020 | trim |
-| Wrong decisions with REF 0.5 dB below and above the IF there | 0 (project) | 0 | 0 | 0 | trim |
-| Gain after trim, 6 mismatch samples (dB, model) | at least 5 | 6.74 to 7.19 | 6.83 to 7.14 | 6.68 to 7.38 | spread |
-| Spread of the gain after trim, corners and samples (dB) | at most 3 (goal) | 0.70 | | | goal trim_spread_db |
-| Input 1 dB compression, code 16 (dBm) | at least -28 at tt | -24.25 | | | compression |
-| Active power, both supplies (mW) | at most 16 at tt | 10.5 | | | mixer |
-| Power-down current, both supplies, with the routed SAR logic (uA) | at most 2 at fast | | | 1.62 | powerdown |
-| Highest HBT base in power-down (mV) | at most 100 | 1.8 | 3.5 | 1.4 | powerdown |
-| Bias lines below 0.1 V after EN falls (ns) | at most 15 (project) | 7.43 | 7.63 | 7.45 | powerdown |
-| Wake-up to 2% current and 5 mV IF DC (ns) | at most 200 | 40.2 | 45.7 | 33.3 | wakeup |
-| Highest HBT VCE at 2.7 V (V) | at most 1.5 | 1.32 | 1.38 | 1.25 | headroom |
-| IF node DC at 2.7 V, codes 0 and 31 (V) | 1.05 to 1.45 (project) | 1.25, 1.32 | 1.31, 1.38 | 1.19, 1.25 | headroom |
-| IF node DC at code 16, each corner's own supply (V) | 1.05 to 1.45 (project) | 1.21 | 1.20 | 1.21 | mixer |
-| Least VCE of Q2 at code 31 (V) | at least 0.35 (project) | 0.59 | 0.68 | 0.50 | headroom |
-| Wrong comparator decisions, codes 0 and 31 | 0 | 0 | 0 | 0 | calcheck |
-| IF at codes 0 and 31 against REF, -32 dBm (dB) | 1 dB off REF or more | -1.70, +1.68 | -1.94, +1.01 | -2.23, +1.77 | calcheck |
-| LO residue at the IF rectifier (%) | at most 2 (project) | 0.35 | 0.14 | 0.79 | calcheck |
-| CMP with REF alone, wrong decisions | 0 (project) | 0 | 0 | 0 | polarity |
-| Detector slope at 35.6 mV (mV/dB) | at least 15 at fast (project) | | | 17.6 | pdet |
-| Detector pair offset, sigma of 30 samples (mV) | at most 3.6 (project) | 2.15 | | | pdet_offset |
-| Comparator offset, sigma of 30 samples (mV) | at most 1 | 0.49 | | | comparator |
-| SSB noise figure, estimate (dB) | at most 14 (stretch) | 21.1 | | | noise |
-| LO at the IF port, 21.6 GHz (mV) | | 17.0 | 12.7 | 22.3 | mixer |
-| IF second and third harmonics (dBc) | | -47.7, -58.1 | -44.0, -66.3 | -50.2, -73.7 | mixer |
-| SAR logic bench: failures, unknown outputs after reset | 0, 0 | 0, 0 | | | sar_sim |
-| SAR logic routed: violations; worst slack at slow and fast (ns) | 0; at least 0 | 0; 0.31, 0.13 | | | sar_flow |
-| tusmix_core, tusmix_bias: DRC, LVS | clean, match | pass, pass | | | signoff/tusmix_core.toml, signoff/tusmix_bias.toml |
+| Figure | Limit | tt | slow | fast | slow_hot | fast_cold | Run |
+|---|---|---|---|---|---|---|---|
+| Conversion gain before trim, code 16, RF -40 dBm (dB) | at least 5 at tt | 8.42 |  |  |  |  | mixer, extracted core and bias |
+| Same, 6 mismatch samples a corner (dB) | at least 0 | 8.09 to 9.09 | 7.00 to 8.17 | 8.67 to 9.55 | 5.21 to 6.40 | 9.55 to 10.53 | mixer, samples |
+| Gain after trim at the code found, RF -40 dBm (dB) | at least 5 | 6.90 | 7.22 | 6.87 | 7.38 | 7.11 | trim, extracted core and bias |
+| Model law: largest step (dB) | at most 0.5 | 0.429 | 0.411 | 0.436 | 0.428 | 0.391 | trim (model) |
+| Model law: range, code 0 to 31 (dB) | at least 1 | 5.19 | 5.09 | 5.34 | 6.40 | 4.44 | trim (model) |
+| Model error at the code found and code 16 (dB) | at most 1 | 0.040 | 0.010 | 0.076 | 0.193 | 0.054 | trim |
+| Gain after trim, 6 samples (dB, model) | at least 5 (stretch) | 6.67 to 7.18 | 6.84 to 7.11 | 6.74 to 7.36 | 6.61 to 7.47 | 6.64 to 8.02 | spread (model) |
+| Wake-up to 2% current and 5 mV IF DC (ns) | at most 200 | 39.4 | 44.7 | 32.9 | 53.7 | 30.9 | wakeup, extracted |
+| Reference settled before the load header closes (ns) | at least 0 (project) | 9.5 | 1.5 | 10.8 | 8.6 | 2.2 | wakeup |
+| Highest HBT VCE at 2.7 V (V) | at most 1.5 | 1.82 | 1.79 | 1.84 | 1.76 | 1.86 | headroom |
+| Highest HBT base in power-down (mV) | at most 0.1 V | 1.5 | 3.5 | 0.6 | 4.7 | 0.3 | powerdown |
+| Power-down current, both supplies, with the routed SAR logic (uA) | at most 2 at fast |  |  | 1.63 |  |  | powerdown |
+| Active power, both supplies (mW) | at most 16 at tt | 11.86 |  |  |  |  | mixer |
+| Input 1 dB compression, code 16 (dBm) | at least -28 at tt | -24.27 |  |  |  |  | compression |
+| Wrong comparator decisions at codes 0 and 31 (1 dB margin counted) | 0 | 0 | 0 | 0 | 1 | 1 | calcheck |
+| REF over the IF at code 0, -32 dBm (dB) | at least 1 (project) | 2.82 | 3.79 | 2.20 | 5.88 | 0.84 | calcheck |
+| IF over REF at code 31, -32 dBm (dB) | at least 1 (project) | 2.44 | 1.38 | 3.20 | 0.67 | 3.60 | calcheck |
+| IF node DC at code 16, own supply (V) | 1.05 to 1.45 (project) | 1.260 | 1.243 | 1.268 | 1.207 | 1.354 | mixer |
+| IF node DC at code 0, own supply (V) | 1.05 to 1.45 (project) | 1.252 | 1.244 | 1.245 | 1.155 | 1.370 | trim (fit run) |
+| IF node DC at code 31, own supply (V) | 1.05 to 1.45 (project) | 1.291 | 1.263 | 1.324 | 1.195 | 1.358 | trim (fit run) |
+| IF node DC at code 0, 2.7 V (V) | 1.05 to 1.45 (project) | 1.315 | 1.375 | 1.246 | 1.283 | 1.370 | headroom |
+| IF node DC at code 31, 2.7 V (V) | 1.05 to 1.45 (project) | 1.352 | 1.393 | 1.324 | 1.415 | 1.360 | headroom |
+| Least VCE of Q2 at code 31, 2.7 V (V) | at least 0.35 (project) | 0.62 | 0.70 | 0.54 | 0.73 | 0.59 | headroom |
+| Mirror outputs below the gate line (V) | at least 0 (project) | 0.367 | 0.130 | 0.583 | 0.089 | 0.632 | mixer |
+| Detector slope at 35.6 mV (mV/dB) | at least 15 (project) | 16.6 | 14.2 | 17.6 | 10.9 | 21.8 | pdet |
+| LO residue at the IF rectifier (%) | at most 2 (project) | 0.41 | 0.15 | 0.89 | 0.17 | 0.84 | calcheck |
+| Detector pair offset, sigma of 30 samples (mV) | at most 3.6 (project) | 2.15 |  |  |  |  | pdet_offset |
+| Comparator offset, sigma of 30 samples (mV) | at most 1 | 0.49 |  |  |  |  | comparator |
+| SSB noise figure, estimate (dB) | at most 14 (stretch) | 20.3 |  |  |  |  | noise |
+| Code found by the search (model's target) | | 7 | 14 | 5 | 25 | 2 | trim |
+| Bleeder current at code 31, LO on (mA) | | 0.378 | 0.412 | 0.264 | 0.002 | 0.968 | trim |
+| Q1 programmed current at code 16 (mA) | | 0.453 | 0.343 | 0.613 | 0.483 | 0.434 | mixer |
+| LO at the IF port (mV) | | 19.2 | 12.8 | 29.6 | 13.6 | 26.5 | mixer |
+| IF second harmonic (dBc) | | -48.7 | -47.2 | -45.8 | -43.7 | -49.2 | mixer |
+| IF third harmonic (dBc) | | -66.0 | -63.4 | -78.9 | -66.4 | -61.2 | mixer |
+| Active power at each corner (mW) | | 11.86 | 8.88 | 15.76 | 8.80 | 16.28 | mixer |
 
-The gain laws against code are in doc/gainlaw_tt.md, doc/gainlaw_slow.md,
-doc/gainlaw_fast.md and, with the input inductor at 80% and 120%,
-doc/gainlaw_tt_l80.md and doc/gainlaw_tt_l120.md. They were run on the signal
-path alone (benches/core.sp) at a 1 ps step on commit f26344a, before CIF went
-from 25 to 18 fF and RA from 440 to 430 um, which raised the gain by about
-0.3 dB; every law rises with the code with no reversal. The runs at the
-crossings of the corner ranges are in doc/crossings.rst, and the step
-convergence in doc/convergence_tt.md. Cases of the project's own that are
-still open (the gain and the IF node at the crossings of the corner ranges)
-are listed, with their reasons, in [signoff/pending](signoff/pending), which
-CI prints.
+Over corners and samples the gain at code 16 spans 5.32 dB before trim (goal
+untrimmed_spread_db), and the model's gain after trim spans 1.41 dB (goal
+trim_spread_db, at most 3). The trim range less the untrimmed spread is
+-0.89 dB against the goal of at least 1 (trim_range_margin_db, pending).
 
-![Gain against code at the three corners](doc/datasheet_gain_code.png)
+Open against the specification (signoff/pending): the delta-VBE reference's
+QT2 sees up to 1.86 V at 2.7 V; the trim range does not clear the calibration
+target by 1 dB at both ends, so calcheck counts one error at slow_hot (code 31
+0.67 dB above REF) and one at fast_cold (code 0 0.84 dB below REF); the
+detector slope is under 15 mV/dB at slow and slow_hot. The crossings in
+doc/crossings.rst and the gain laws in doc/gainlaw_*.md were run on commit
+f26344a, before the delta-VBE reference, and have not been run again. The
+step convergence is in doc/convergence_tt.md.
+
+![Gain against code at the five corners](doc/datasheet_gain_code.png)
 
 ![tusmix_core layout](doc/tusmix_core_layout.png)
+
+![tusmix_bias layout](doc/tusmix_bias_layout.png)
 
 ## Ports
 
@@ -129,11 +138,13 @@ ngspice 45, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with
 OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, the IHP SG13G2 kit under
 `$PDK_ROOT` and Python 3 with the packages of requirements.txt (cocotb among
 them). Only a run
-whose last line reads SIGNOFF PASS is signed off. The run of a6e659d ends in
-SIGNOFF PASS for signoff/tusmix.toml (36 of 36 rows, both goals with bounds,
-4 of 4 planted faults), signoff/tusmix_core.toml (with its planted LVS fault)
-and signoff/tusmix_bias.toml. It took 27.4 minutes on 8 cores and 173 CPU
-minutes. signoff/pending lists the project's own cases that are still open.
+whose last line reads SIGNOFF PASS is signed off. The CI run of cdbd5c4 ends in
+SIGNOFF OPEN for signoff/tusmix.toml (37 of 42 rows met, one of two goals with
+bounds, 4 of 4 planted faults; every miss is in signoff/pending) and in SIGNOFF
+PASS for signoff/tusmix_core.toml (with its planted LVS fault) and
+signoff/tusmix_bias.toml. It took 56.7 minutes on 8 cores and 312 CPU minutes,
+over the 200 that a 2-core machine would finish inside CI's 120 minutes
+(pending row ci_cpu).
 
 On a fresh machine:
 
