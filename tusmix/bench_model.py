@@ -18,8 +18,9 @@ def law_figures(model):
         "target_code": model.target_code(),
     }
     # no P1dB where the fit saw no gain lost at -32 dBm
-    if math.isfinite(model.p1db_dbm()):
-        figures["p1db_model_dbm"] = model.p1db_dbm()
+    p1db = model.p1db_dbm()
+    if math.isfinite(p1db):
+        figures["p1db_model_dbm"] = p1db
     for code in CODES:
         figures[f"gain_db_code{code}"] = model.gain_db(code)
     return figures

@@ -40,8 +40,7 @@ def trim(folder, header, netlist):
     figures.update(law_figures(model))
     figures.update({
         "code": code,
-        "target_code": model.target_code(),
-        "code_distance": abs(code - model.target_code()),
+        "code_distance": abs(code - figures["target_code"]),
         "gain_db": found["gain_db"],
         "model_gain_db": model.gain_db(code),
         "gain_code16_db": mid["gain_db"],
