@@ -419,7 +419,7 @@ T {as QT2A} 1410 3380 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 100 3340 0 0 {name=RP model=rppd spiceprefix=X w=1u l=4.05u b=0 m=1 body=VSS}
 C {lab_pin.sym} 100 3310 0 1 {name=l1032 lab=ER}
 C {lab_pin.sym} 100 3370 0 1 {name=l1033 lab=VSS}
-T {about 1.1k: 50 uA a side at 27 C; rppd for its small temperature coefficient} 130 3380 0 0 0.15 0.15 {}
+T {about 1.1k: about 50 uA a side at 27 C; rppd for its small temperature coefficient} 130 3380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 3500 0 0 {name=MP1 model=sg13_hv_pmos spiceprefix=X w=10u l=0.7u ng=1 m=1}
 C {lab_pin.sym} 440 3530 0 1 {name=l1034 lab=NG}
 C {lab_pin.sym} 400 3500 0 0 {name=l1035 lab=NG}
@@ -447,7 +447,7 @@ T {5 units of MP1 into the master: a 15 uA LSB at 27 C} 1410 3540 0 0 0.15 0.15 
 C {sg13g2_pr/rhigh.sym} 100 3500 0 0 {name=RSU model=rhigh spiceprefix=X w=0.5u l=73.5u b=0 m=1 body=VSS}
 C {lab_pin.sym} 100 3470 0 1 {name=l1050 lab=VBIAS}
 C {lab_pin.sym} 100 3530 0 1 {name=l1051 lab=NT}
-T {about 200k start-up feed, 8 uA, one percent of the loop current} 130 3540 0 0 0.15 0.15 {}
+T {about 240k start-up feed, about 7 uA at 2.5 V; it adds 5 to 9% to the loop current (review case R56)} 130 3540 0 0 0.15 0.15 {}
 T {code-0 share of Q1, taken out of the bleeder reference} 0 3610 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 420 3700 0 0 {name=QDXA model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 440 3670 0 1 {name=l1054 lab=VBBL}
@@ -497,8 +497,8 @@ T {pulls the gate line down during the fast-charge pulse, because VBIAS couples 
 C {sg13g2_pr/rppd.sym} 1700 3950 0 0 {name=RKG model=rppd spiceprefix=X w=0.5u l=9.6u b=0 m=1 body=VSS}
 C {lab_pin.sym} 1700 3920 0 1 {name=l2104 lab=NK}
 C {lab_pin.sym} 1700 3980 0 1 {name=l2105 lab=VSS}
-T {about 5k, a few times the loop current while the pulse lasts} 1730 3990 0 0 0.15 0.15 {}
+T {about 5k to VSS; the narrow MKG, not this resistor, sets the kick current} 1730 3990 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 1700 3500 0 0 {name=RNM model=rhigh spiceprefix=X w=0.5u l=25.7u b=0 m=1 body=VSS}
 C {lab_pin.sym} 1700 3470 0 1 {name=l2200 lab=NM}
 C {lab_pin.sym} 1700 3530 0 1 {name=l2201 lab=VSS}
-T {about 70k takes about 5% of the master's current at every corner (rhigh falls with temperature as NM does), so code 0 gets 14% more current and the first step stays under 0.5 dB} 1730 3540 0 0 0.15 0.15 {}
+T {about 84k at 0.9 V takes a few percent of the master's current at every corner (rhigh falls with temperature as NM does), so code 0 gets more of VBRF's feed and the first step stays under 0.5 dB} 1730 3540 0 0 0.15 0.15 {}
