@@ -58,7 +58,10 @@ what Q1 does not. The detectors draw no current while CAL is low.
 search from code 10000. Each of the five steps waits 64 clocks for the bias and
 the detectors to settle, then keeps or clears its bit from CMP. CMP high means
 the IF reads above REF, so the bit under trial gives too much gain and is
-cleared. The search ends on the highest code whose IF reads below REF. CAL is
+cleared. The search ends on the highest code whose IF reads below REF. The
+code suits the temperature and supply at which the search ran, so the search
+must run again after either has moved. A code found at -20 C and 2.7 V fails
+the 5 dB gain after trim at 85 C and 2.3 V at the slow corner. CAL is
 high while the search runs, which powers the detector pair, and CODE carries
 the code under trial. The result goes into a second trim register, which is
 shown once the search completes, so EN falling during a search returns CODE to

@@ -523,3 +523,9 @@ the macro runs and the sign-off run named in the design notes.
      - A pull-down on the gate line during the fast-charge pulse (MKG, RKG)
        and smaller mirror units; the start-up resistor stays.
      - reference_starts_first at every corner.
+   * - R57
+     - At slow, a code found at -20 C, 2.7 V misses the 5 dB gain after
+       trim at 85 C, 2.3 V.
+     - medium
+     - Datasheet: search again after temperature or supply moves.
+     - None; no bench holds a code.
